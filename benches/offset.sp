@@ -1,0 +1,27 @@
+* offset.sp -- DC output minus input, code 7, one mismatch sample
+* ---------------------------------------------------------------------------
+
+.include circuits/llacap.spice
+
+* ---- Supply, reference and code 7 -------------------------------------------
+vdd     vdd    0      {vdd}
+iref    vdd    iref   10u
+rref    vdd    iref   10meg
+rcode0  vdd    code0  1k
+rcode1  vdd    code1  1k
+rcode2  vdd    code2  1k
+
+* ---- Input at 0.8 V through 100 Ohm ------------------------------------------
+vin     src    0      0.8
+rsrc    src    in     100
+
+* ---- Filter and its load ----------------------------------------------------
+xdut    vdd 0 in out iref code0 code1 code2  llacap
+cload   out 0 5p
+
+.control
+op
+let vos = 1000*(v(out) - v(in))
+echo "vos_mv = $&vos"
+.endc
+.end
