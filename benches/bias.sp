@@ -19,7 +19,7 @@ Rcode2   drive2    code2      1k
 * ===========================================================================
 * Cell under test
 * ===========================================================================
-Xbias vdd_bias 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab bias
+Xbias vdd_bias 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab ifa ifb io bias
 
 * ===========================================================================
 * Consumers: kit nfet diodes, each behind an ammeter
@@ -30,12 +30,18 @@ Viba     iba       iba_load   0
 Vibb     ibb       ibb_load   0
 Viaa     iaa       iaa_load   0
 Viab     iab       iab_load   0
+Vifa     ifa       ifa_load   0
+Vifb     ifb       ifb_load   0
+Vio      io        io_load    0
 XMicc    icc_load  icc_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMibuf   ibuf_load ibuf_load  0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiba    iba_load  iba_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMibb    ibb_load  ibb_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiaa    iaa_load  iaa_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiab    iab_load  iab_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifa    ifa_load  ifa_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifb    ifb_load  ifb_load   0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMio     io_load   io_load    0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ===========================================================================
 * Code sweep
@@ -79,7 +85,7 @@ foreach code 0 1 2 3 4 5 6 7
   let {$results}.ibb_all[$code]   = ibb_now
   let {$results}.iaa_all[$code]   = iaa_now
   let {$results}.mismatch[$code]  = 100*abs(iba_now - ibb_now)/iba_now
-  let {$results}.ratio_err[$code] = 100*abs((iba_now/iaa_now)/((1.5 + $code)*2/12) - 1)
+  let {$results}.ratio_err[$code] = 100*abs((iba_now/iaa_now)/((0.5 + $code)*2/12) - 1)
 end
 
 * last state is code 7: supply current, pull-down, fixed outputs

@@ -23,7 +23,7 @@ cload   out 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 450u
+tran 0.1u 400u
 let vin = v(in)
 let vout = v(out)
 let vnode = v(xdut.f)
@@ -37,20 +37,22 @@ alterparam level = 0.69
 reset
 op
 let low = v(out)
+set low = "$&low"
 alterparam level = 0.71
 reset
 op
-let gain = (v(out) - low)/0.02
+let gain = (v(out) - $low)/0.02
 echo "dc_gain_07 = $&gain"
 
 alterparam level = 0.89
 reset
 op
 let low = v(out)
+set low = "$&low"
 alterparam level = 0.91
 reset
 op
-let gain = (v(out) - low)/0.02
+let gain = (v(out) - $low)/0.02
 echo "dc_gain_09 = $&gain"
 .endc
 .end

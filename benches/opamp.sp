@@ -16,12 +16,15 @@ Rcode2   code2     0          1k
 * ===========================================================================
 * Bias cell, its other outputs into kit nfet diodes
 * ===========================================================================
-Xbias vdd 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab bias
+Xbias vdd 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab ifa ifb io bias
 XMicc    icc       icc        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiba    iba       iba        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMibb    ibb       ibb        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiaa    iaa       iaa        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiab    iab       iab        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifa     ifa       ifa         0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifb     ifb       ifb         0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMio      io        io          0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ===========================================================================
 * Buffer under test

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -140 100 -140 {}
-L 4 100 -140 100 140 {}
-L 4 100 140 -100 140 {}
-L 4 -100 140 -100 -140 {}
+L 4 100 -140 100 240 {}
+L 4 100 240 -100 240 {}
+L 4 -100 240 -100 -140 {}
 L 4 -120 -100 -100 -100 {}
 L 4 -120 -60 -100 -60 {}
 L 4 -120 -20 -100 -20 {}
@@ -47,5 +47,14 @@ T {IBA} 95 -26 0 1 0.15 0.15 {}
 T {IBB} 95 14 0 1 0.15 0.15 {}
 T {IAA} 95 54 0 1 0.15 0.15 {}
 T {IAB} 95 94 0 1 0.15 0.15 {}
+L 4 100 140 120 140 {}
+B 5 117.5 137.5 122.5 142.5 {name=IFA dir=out}
+T {IFA} 95 134 0 1 0.15 0.15 {}
+L 4 100 180 120 180 {}
+B 5 117.5 177.5 122.5 182.5 {name=IFB dir=out}
+T {IFB} 95 174 0 1 0.15 0.15 {}
+L 4 100 220 120 220 {}
+B 5 117.5 217.5 122.5 222.5 {name=IO dir=out}
+T {IO} 95 214 0 1 0.15 0.15 {}
 T {@symname} -40 -160 0 0 0.2 0.2 {}
-T {@name} -40 145 0 0 0.2 0.2 {}
+T {@name} -40 245 0 0 0.2 0.2 {}

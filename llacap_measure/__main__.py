@@ -24,7 +24,7 @@ THD_PERIODS = 4
 PHASE_BAND = (10e3, 200e3)
 CODES = range(8)
 SETTLED_WINDOW = 50e-6
-FIXED_LEG = 1.5
+FIXED_LEG = 0.5
 
 
 def unit_k(code):
@@ -56,7 +56,7 @@ def phase(folder):
 
 def codes(folder):
     names = ["frequency"] + [f"{kind}{code}" for code in CODES for kind in ("vnode", "inode", "iact")]
-    data = read_wrdata(folder / "codes.dat", need=names)
+    data = read_wrdata(folder / "codes.dat", need=names, min_rows=1)
     frequency = np.real(data["frequency"][0])
     figures = {}
     ceq_pf, active_pf, deviation = [], [], []
@@ -96,7 +96,8 @@ def node(folder):
     for code in (0, 7):
         data = read_wrdata(folder / f"node{code}.dat", need=("frequency", "loop"))
         figures[f"pm{code}_deg"] = signals.phase_margin_deg(np.real(data["frequency"]), data["loop"])
-    figures["pm_deg"] = min(figures.values())
+        figures[f"peak{code}"] = float(np.max(np.abs(data["loop"])))
+    figures["pm_deg"] = min(figures["pm0_deg"], figures["pm7_deg"])
     return figures
 
 

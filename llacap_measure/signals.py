@@ -92,24 +92,27 @@ def corner_frequency(frequency, response):
 
 
 def phase_margin_deg(frequency, loop_gain):
-    """Phase margin of a return ratio T (negative feedback: T is positive at low frequency).
+    """Phase margin of a return ratio T (negative feedback: T near 0 degrees where |T| peaks).
 
-    PM = 180 + angle(T) at the first frequency where |T| falls through 1, with the
-    phase unwrapped from the lowest frequency.
+    PM = 180 + angle(T) where |T| first falls through 1 after rising above it,
+    with the phase unwrapped from the lowest frequency.  A loop whose gain stays
+    below 1 over the whole sweep cannot oscillate and is given 180 degrees.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain)
     magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below 1 at the lowest frequency: no crossover to judge")
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
-        raise MeasureError("loop gain never falls through 1 within the swept range")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain starts at {phase[0]:.0f} degrees: positive feedback "
-                           "or a reversed probe")
-    k = below[0]
+    peak = int(np.argmax(magnitude))
+    if abs(phase[peak]) > 90:
+        raise MeasureError(f"loop gain is at {phase[peak]:.0f} degrees where it peaks: "
+                           "positive feedback or a reversed probe")
+    above = np.nonzero(magnitude > 1)[0]
+    if len(above) == 0:
+        return 180.0
+    falls = np.nonzero(magnitude[above[0]:] <= 1)[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through 1 within the swept range")
+    k = above[0] + falls[0]
     share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     return float(180 + phase[k - 1] + share * (phase[k] - phase[k - 1]))
 

@@ -14,10 +14,11 @@ class MeasureError(Exception):
     """A run's output is missing, unreadable or does not hold what the measurement needs."""
 
 
-def read_wrdata(path, need=()):
+def read_wrdata(path, need=(), min_rows=2):
     """Return {name: array} for one wrdata file; complex vectors come back complex.
 
-    ``need`` lists vectors that must be present.  Every problem with the file raises
+    ``need`` lists vectors that must be present; a single-point analysis passes
+    ``min_rows=1``.  Every problem with the file raises
     MeasureError naming the file, so a bench's post script fails instead of printing
     a figure made from a broken run.
     """
@@ -44,8 +45,8 @@ def read_wrdata(path, need=()):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}: line {number} holds a field that is not a number") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, {min_rows} needed")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: holds nan or inf")

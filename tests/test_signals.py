@@ -110,10 +110,23 @@ def test_positive_feedback_is_refused():
         signals.phase_margin_deg(frequency, -loop)
 
 
-def test_loop_below_one_is_refused():
+def test_loop_below_one_cannot_oscillate():
     frequency, loop, _ = two_pole_loop(0.5, 10e3, 1e6)
-    with pytest.raises(MeasureError, match="below 1"):
-        signals.phase_margin_deg(frequency, loop)
+    assert signals.phase_margin_deg(frequency, loop) == 180
+
+
+def test_node_loop_rising_from_a_zero():
+    # node F: T = M * sRC/(1 + sRC) * H(s), gain rises through 1, peaks, falls
+    frequency = np.logspace(3, 10, 2801)
+    s = 2j * np.pi * frequency
+    zero = 2 * np.pi * 53e3
+    first, second = 2 * np.pi * 3e6, 2 * np.pi * 15e6
+    loop = 5 * (s / zero) / (1 + s / zero) / ((1 + s / first) * (1 + s / second))
+    falling = np.nonzero(np.abs(loop) <= 1)[0]
+    crossover = frequency[falling[falling > np.argmax(np.abs(loop))][0]]
+    expected = 180 + np.degrees(np.angle(loop[frequency == crossover][0]))
+    assert signals.phase_margin_deg(frequency, loop) == pytest.approx(expected, abs=0.5)
+    assert 30 < expected < 80
 
 
 # ---- Step time constant -----------------------------------------------------

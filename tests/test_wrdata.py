@@ -22,7 +22,7 @@ def test_complex_columns_pair_up():
 @pytest.mark.parametrize("name, words", [
     ("missing.dat", "no such file"),
     ("empty.dat", "empty"),
-    ("empty_rows.dat", "fewer than two"),
+    ("empty_rows.dat", "0 data rows"),
     ("truncated.dat", "truncated"),
     ("garbled.dat", "not a number"),
     ("headless.dat", "header"),

@@ -1,0 +1,117 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst -- review findings, fixes and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=========================
+llacap design review
+=========================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed, by reading the
+requirements and the plan alone and working concrete cases through it.  A
+second reading of the plan added two cases (C1, C2) after the first
+circuits existed; each was checked with the shortest simulation that shows
+it.  Figures below are from the schematic (``signoff sim`` at the corner
+named, no mismatch unless a sample count is given).
+
+2. Findings
+===========
+
+The table lists each finding with its failing case, severity, fix, the row
+or run that covers it, and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The CCII's standing Z current reaches mirror_in multiplied by n; 1 uA
+       at Z makes the squarers act as plain mirrors and C_EQ about 320 pF.
+     - critical
+     - DC-only matched sinks inside the CCII cancel the standing current, and
+       mirror_in takes its own bias from the bias cell.
+     - Rows z_standing_p, z_standing_n (ccii bench); ka_low, ka_high (codes
+       bench).
+     - STATUS_R1
+   * - R2
+     - The stacked thesis squarer keeps about 20 mV of overdrive at ss,
+       -40 C, 1.62 V, and body effect halves its gain.
+     - critical
+     - Squarer devices with sources at a rail or on their own well; no node
+       two gate-source drops above a rail; 0.15 V of overdrive or more.
+     - Row squarer_overdrive (squarer bench).
+     - STATUS_R2
+   * - R3
+     - Node F is a feedback loop with a loop gain of C_EQ/C_F; with only
+       parasitics at F it oscillates, and benches that drive F from 100 Ohm
+       hide it.
+     - critical
+     - A passive C_F of 10 pF at F (counted in C_EQ, fixed leg 1.5 units);
+       Y and FO separate core ports.
+     - Locked row node_pm (node bench); row node_ripple (filter bench).
+     - STATUS_R3
+   * - R4
+     - Any conductance at X reaches F multiplied by k; a plain 10 uA source
+       on X gives up to 22 uS at F and a DC gain of 0.3 to 0.5 away from
+       0.8 V.
+     - high
+     - Every current source on X cascoded; g_X of 4 nS or less.
+     - Rows x_conductance (ccii bench), dc_gain_07, dc_gain_09 (filter
+       bench).
+     - STATUS_R4
+   * - R5
+     - A MIM sized for the whole 4 pF puts C_EQ 7.6 % high at typical and
+       out of the window at slow.
+     - high
+     - C_X (MIM plus X parasitics) is 4.0 pF at typical: a 42.9 um square
+       MIM of 3.7 pF.
+     - Locked rows ceq_code0, ceq_code7, main_corners at every corner.
+     - STATUS_R5
+   * - R6
+     - The offset allocation missed the common CCII term (weight k), the
+       squarers' standing currents in mirror_out and the slow corner's
+       higher resistor and gm/I.
+     - high
+     - Allocation redone against 45 mV at typical (RSS 39 mV).
+     - Locked row offset_sigma, 30 samples at every corner.
+     - STATUS_R6
+   * - R7
+     - A plain 1:60 mirror at 50 nA to 280 nA has its pole under 1 MHz.
+     - high
+     - mirror_in runs its input at three times IB/n and takes the excess
+       back at the squarer, or an equivalent faster scheme.
+     - Row mirror_in_pole (squarer bench); locked row phase_code7.
+     - STATUS_R7
+   * - R8
+     - An open code pin drifts to mid-rail; with IREF absent OUT floats.
+     - medium
+     - Weak pull-downs on the code pins (two 0.5/20 um nfets in series,
+       1.7 uA at 1.8 V).
+     - Benches for an open code pin and for IREF absent.
+     - Pull-downs built; their benches are not built yet (listed in
+       signoff/pending).
+   * - C1
+     - Mirror_out copies sized for offset (100 to 200 um² at 0.3 V
+       overdrive) put a pole at 13 to 26 MHz, and the node loop misses 45
+       degrees of margin.
+     - high
+     - STATUS_C1_FIX
+     - Locked rows node_pm and offset_sigma together.
+     - STATUS_C1
+   * - C2
+     - The Z-output mismatch allowed by the offset budget moves k_a by
+       6.7 % sigma at code 0, where mirror_in is biased at IB/n = 50 nA, so
+       C_EQ at code 0 leaves the 12 % window; the ceq rows run without
+       mismatch.
+     - high
+     - STATUS_C2_FIX
+     - Row ceq_code0_mismatch (ceqmm bench, 30 samples at every corner).
+     - STATUS_C2

@@ -1,0 +1,53 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst -- design failures met on the way, cause and fix
+.. ---------------------------------------------------------------------------
+
+====================
+llacap design failures
+====================
+
+Each entry gives what failed, the cause and the fix.  Figures are from the
+schematic at the corner named, as run by the bench named.
+
+1. CCII
+=======
+
+1.1 First-stage devices out of saturation at slow
+   The lvt pair's drain sat at 0.21 V at ss, -40 C, 1.62 V, so one side of
+   the pair was in triode and X stood 20 mV away from Y (ccii bench).
+   Cause: pfet_01v8 needs about 1.2 V of gate drive at 1 uA there, which
+   left the pair 0.23 V.  Fix: wider first-stage load devices.
+
+1.2 Y-to-X gain error of 0.16 % to 0.45 % at slow
+   Cause: with the pair near the edge of saturation, a few mV between its
+   two drain voltages changed their output conductance a lot, and the tail's
+   conductance added to it.  Fix: the load mirror is built from 1 um fingers
+   at the sensed device's current density, so its drain tracks its gate
+   within 7 mV.  The error at slow fell to 0.076 %.
+
+1.3 Z- standing current of -6.4 nA at slow
+   Cause: the pfet diode of the Z- cancellation path pulled its node to
+   0.22 V and crushed the nfet cascode below it.  Fix: that pfet pair made
+   W = 8 um, L = 4 um, which lifts the node to 0.37 V; the leftover is
+   -0.43 nA.
+
+1.4 Follower margin traded against X impedance
+   Both follow the length of the gate-node diode MPD2: L = 2 um gave 55.4
+   degrees at fast, L = 1.5 um gave 3.02 kOhm at X at slow.  L = 1.75 um
+   meets both (58.5 degrees, 2.85 kOhm).
+
+2. Bias and op-amp
+==================
+
+2.1 Code pull-down with no operating point at slow
+   A single nfet_01v8 of W = 0.42 um, L = 20 um evaluates to nan at ss,
+   -40 C, and the whole bias operating point failed.  Fix: two 0.5/20 um
+   devices in series.
+
+2.2 IB/IA ratio moved 0.5 % over corners
+   Cause: in the kit's ss and ff corners the current per finger of a
+   12-finger pfet differs from a single finger's by +0.56 % and -0.5 %
+   (0 at tt).  With IA built as one 12-finger device the IB/IA error reached
+   0.58 % at slow and 0.45 % at fast (bias bench).  Fix: every half unit of
+   IA and IB is its own single-finger instance; the error is now 0.08 % at
+   slow and 0.017 % at fast.
