@@ -7,9 +7,22 @@
 * ===========================================================================
 Vsupply  vdd       0          {vdd}
 Vmeter   vdd       vdd_ccii   0
-* Icc stands in for the bias cell's cascoded 10 uA source until the bias
-* bench drives ICC itself.
-Icc      vdd       icc        10u
+Iref     0         iref       10u
+Rref     iref      0          10meg
+Rcode0   code0     0          1k
+Rcode1   code1     0          1k
+Rcode2   code2     0          1k
+Xbias vdd 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab ifa ifb io bias
+
+* The bias cell's other outputs into kit nfet diodes
+XMibuf   ibuf      ibuf       0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMiba    iba       iba        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMibb    ibb       ibb        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMiaa    iaa       iaa        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMiab    iab       iab        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifa    ifa       ifa        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMifb    ifb       ifb        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMio     io        io         0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ===========================================================================
 * CCII under test

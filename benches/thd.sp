@@ -25,7 +25,7 @@ cload   out 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 3m
+tran 0.5u 2.5m
 let inode = i(vsense)
 wrdata thd.dat inode
 .endc

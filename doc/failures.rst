@@ -2,9 +2,9 @@
 .. failures.rst -- design failures met on the way, cause and fix
 .. ---------------------------------------------------------------------------
 
-====================
+======================
 llacap design failures
-====================
+======================
 
 Each entry gives what failed, the cause and the fix.  Figures are from the
 schematic at the corner named, as run by the bench named.
@@ -51,3 +51,25 @@ schematic at the corner named, as run by the bench named.
    0.58 % at slow and 0.45 % at fast (bias bench).  Fix: every half unit of
    IA and IB is its own single-finger instance; the error is now 0.08 % at
    slow and 0.017 % at fast.
+
+3. Node loop
+============
+
+3.1 Node F oscillated with C_F = 10 pF
+   The node bench at tt showed a loop gain of 15.5 above 1 MHz at code 7,
+   already 111 degrees late at 10 MHz, and crossing unity beyond 180
+   degrees; the filter transient limit-cycled and took 15 minutes.  Cause:
+   with C_F = 10 pF the loop gain is C_EQ/C_F - 1 = 17, which needs every
+   pole of the path but one at 160 MHz or more, and the multiplier's poles
+   sit near 8 to 30 MHz.  Fix: C_F raised to 30 pF (four 7.5 pF MIMs; fixed
+   leg 0.5 units), which brings the loop gain to 5 at code 7 and under 1 at
+   code 0, and a 50 kOhm res_high_po with a 2 pF MIM ahead of the CCII's Y
+   input makes a dominant pole at 1.6 MHz.  Node margin at tt became 35
+   degrees (45 needed), so the row stays open.
+
+3.2 Conductance of 2.1 uS at F
+   The codes bench at tt showed 2.1 uS in the active path at every code:
+   40 degrees of admittance phase at code 0, a DC gain from IN to OUT of
+   0.81 and a time constant of 14.4 us at code 7 (filter bench).  Cause: the
+   devices on FO (squarer A's output copies and mirror_out's copies) were
+   not cascoded.  Fix: FO_FIX
