@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := ceq phase codes node thd lpf filter offset noise opamp ccii squarer bias ceqmm
 PACKAGES := numpy scipy pytest
 
-.PHONY: all deps netlists decks typical test pytest signoff clean
+.PHONY: all deps netlists decks test pytest signoff results clean
 
 # ---- Main job: every bench at tt ----------------------------------------------
 all: deps netlists decks
@@ -56,7 +56,13 @@ signoff: netlists decks
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
+	$(MAKE) --no-print-directory results; \
 	exit $$status
+
+# Worst corner of every row of the last sign-off run
+results:
+	@echo; echo "Worst corner of each row (build/signoff/llacap/spec/values.csv):"
+	@$(PYTHON) -m llacap_measure table $(CONFIG) build/signoff/llacap/spec/values.csv
 
 clean:
 	rm -rf build

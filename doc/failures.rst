@@ -72,4 +72,47 @@ schematic at the corner named, as run by the bench named.
    40 degrees of admittance phase at code 0, a DC gain from IN to OUT of
    0.81 and a time constant of 14.4 us at code 7 (filter bench).  Cause: the
    devices on FO (squarer A's output copies and mirror_out's copies) were
-   not cascoded.  Fix: FO_FIX
+   not cascoded, and carried 36 uA of standing current.  Fix: each squarer
+   folds its output, so only PCU - I1 - I2 (2 to 6 uA) reaches FO, through
+   common-gate and cascoded devices; mirror_out's copy is cascoded too.  FO
+   now shows 17 nS at tt (squarer bench), the DC gain is 0.995 and the time
+   constant 17.1 us (filter bench, tt).
+
+4. Multiplier
+=============
+
+4.1 Thesis squarer out of headroom
+   The stacked squarer puts two gate-source voltages at one gate; pfet_01v8
+   alone needs 1.2 V to 1.3 V at ss, -40 C, 1.62 V, so no such stack fits.
+   Fix: an alternating loop VGS(M1) - VGS(R1) + VGS(M2) - VGS(R2) = 0, with
+   no node two gate-source drops above a rail and the floating pair's bulk
+   tied to its source (deep n-well when drawn).
+
+4.2 Broken model bins at odd device sizes
+   Single-finger pfets of W = 1 um and an nfet of W = 6 um, L = 4 um hit
+   model bins that stop ngspice (negative Nfactor, Pclm), and copy ratios
+   came out 15 % to 40 % off.  Fix: every matched group is repeated unit
+   instances of a size that works (pfet W = 2 um, nfet W = 1 um or
+   0.5 um).
+
+4.3 Input passed straight to the output
+   The first squarer took its output from the follower's shunt device with
+   the input entering at the floating node, so above the internal loop's
+   bandwidth the input reached the output directly and the gain rose to 16.
+   Fix: the input enters through the pfet flip and the output is formed
+   from gate voltages only.
+
+4.4 Dead state after power-up
+   With a cascode gated from the square-law node, a supply ramp at ss,
+   code 0 settled with that node at 0.03 V and the loop off.  Fix: the
+   cascode is gated from the IA diode.
+
+4.5 Gain halved at slow and doubled at fast
+   The first mirror_in ran at three times IB/n and the excess 2·IB was taken
+   back at the squarer, so any ratio error of the short copies was tripled;
+   the squarer's input node moved from 0.38 V to 1.0 V over the corners and
+   moved those ratios.  Fix: mirror_in is now two cascoded stages (gains 6
+   and 10) whose copies run at one drain voltage, and the flip is cascoded;
+   k_a now moves -5 % at slow and -10 % at
+   fast against the bench's target (still outside the -0.3 % to +0.8 %
+   window).

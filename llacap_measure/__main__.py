@@ -2,9 +2,11 @@
 # __main__.py -- bench post scripts: figures from the run folder
 # ---------------------------------------------------------------------------
 """Usage: python3 -m llacap_measure BENCH [FOLDER]
+       python3 -m llacap_measure table CONFIG VALUES_CSV
 
 Reads the wrdata files that bench BENCH wrote in FOLDER (default $SIGNOFF_DIR) and
-prints its figures as 'name = value'.  Exits 1 with a message on any problem.
+prints its figures as 'name = value'; or prints the worst corner of every row of a
+sign-off run as a Markdown table.  Exits 1 with a message on any problem.
 """
 
 import os
@@ -13,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import signals
+from . import signals, table
 from .wrdata import MeasureError, read_wrdata
 
 TWO_PI = 2 * np.pi
@@ -124,6 +126,13 @@ BENCHES = {"ceq": ceq, "phase": phase, "codes": codes, "thd": thd, "lpf": lpf,
 
 
 def main(argv):
+    if len(argv) == 3 and argv[0] == "table":
+        try:
+            print(table.markdown(argv[1], argv[2]), end="")
+        except (MeasureError, OSError, KeyError) as error:
+            print(f"llacap_measure table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
         print(__doc__.strip(), file=sys.stderr)
         print("benches: " + " ".join(BENCHES), file=sys.stderr)

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# table.py -- worst corner of each row, for the datasheet
+# ---------------------------------------------------------------------------
+"""Turn a sign-off run's spec/values.csv into a Markdown table of worst cases."""
+
+import csv
+import tomllib
+from pathlib import Path
+
+from .corners import worst
+from .wrdata import MeasureError
+
+
+def read_rows(config):
+    """Rows of a configuration and of the files it includes, by name, in order."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = {}
+    include = data.get("include")
+    if include:
+        root = config.parent.parent
+        rows.update(read_rows(root / include))
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def read_values(path):
+    """{row: {where: value}} from values.csv; a missing or empty file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (has signoff run?)")
+    values = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise MeasureError(f"{path}: unreadable record {record}") from None
+    if not values:
+        raise MeasureError(f"{path}: holds no values")
+    return values
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return ", ".join(parts)
+
+
+def markdown(config, values_path):
+    rows = read_rows(config)
+    values = read_values(values_path)
+    lines = ["| Row | Limit | Unit | Worst | Where | Met |", "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        measured = values.get(name)
+        if not measured:
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not measured | | no |")
+            continue
+        where, value = worst(measured, row.get("min"), row.get("max"))
+        met = row.get("min", value) <= value <= row.get("max", value)
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | {value:.4g} "
+                     f"| {where} | {'yes' if met else 'no'} |")
+    return "\n".join(lines) + "\n"

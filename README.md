@@ -28,7 +28,47 @@ code.  A two-stage Miller op-amp buffers F into the next stage's 5 pF.
 
 ## 2. Results
 
-RESULTS
+The table below gives the worst corner of every row (tt; slow = ss, 1.62 V,
+-40 C, res and cap high; fast = ff, 1.98 V, 105 C, res and cap low).  It comes
+from `make test` (`signoff run signoff/llacap.toml`) at commit 8087a65, on the
+schematics (no layout is drawn yet), tabulated by
+`python3 -m llacap_measure table`.  The main function is met at typical: the
+whole filter, powered up from 0 V, answers a 20 mV step at code 7 with a time
+constant of 17.1 us (limit 15.84 us to 20.16 us).  Rows not met stand in
+signoff/pending with their reasons; the sign-off verdict is SIGNOFF OPEN, not
+PASS.
+
+| Row | Limit | Unit | Worst | Where | Met |
+|---|---|---|---|---|---|
+| ceq_code0 | ≥ 35.2, ≤ 44.8 | pF | 47.05 | slow | no |
+| ceq_code7 | ≥ 158.4, ≤ 201.6 | pF | 158.9 | fast | yes |
+| phase_code7 | ≤ 5 | deg | 10.05 | slow | no |
+| f3db_code6 | ≥ 7.5, ≤ 12.5 | kHz | 12.87 | fast | no |
+| thd_code7 | ≤ 1 | % | 0.1895 | slow | yes |
+| offset_sigma | ≤ 60 | mV | 342.1 | fast, sigma of 30 samples | no |
+| buffer_pm | ≥ 55 | deg | 72.34 | fast | yes |
+| power_typ | ≤ 1.2 | mW | 0.6423 | tt | yes |
+| noise_out (stretch) | ≤ 300 | uVrms | 8911 | slow | no |
+| monotonic | ≥ 1 | pF | 13.63 | fast | yes |
+| capacitive | ≤ 45 | deg | 0.9222 | slow | yes |
+| main_typ | ≥ 15.84, ≤ 20.16 | us | 17.12 | tt | yes |
+| main_corners | ≥ 13.5, ≤ 22.5 | us | 14.39 | fast | yes |
+| startup | ≥ -60, ≤ 60 | mV | -2.266 | slow | yes |
+| ccii_pm | ≥ 55 | deg | 58.4 | fast | yes |
+| node_pm | ≥ 45 | deg | 22.02 | fast | no |
+| model_agrees | ≤ 5 | % | not measured | | no |
+| ka_low | ≥ -0.3 | % | -11.42 | fast | no |
+| ka_high | ≤ 0.8 | % | 25.39 | fast | no |
+| z_standing_p | ≥ -4.4, ≤ 4.4 | nA | 0.09777 | slow | yes |
+| z_standing_n | ≥ -4.4, ≤ 4.4 | nA | -0.3963 | slow | yes |
+| x_conductance | ≤ 4 | nS | 1.013 | slow | yes |
+| squarer_overdrive | ≥ 150 | mV | 152.7 | slow | yes |
+| mirror_in_pole | ≥ 10 | MHz | 9.452 | fast | no |
+| node_ripple | ≤ 1 | mV | not measured | | no |
+| dc_gain_07 | ≥ 0.98, ≤ 1.02 |  | 0.9939 | slow | yes |
+| dc_gain_09 | ≥ 0.98, ≤ 1.02 |  | 0.9867 | slow | yes |
+| ceq_code0_mismatch | ≥ 35.2, ≤ 44.8 | pF | 203.6 | slow sample 18 | no |
+| ib_ratio | ≤ 0.3 | % | 0.0884 | slow | yes |
 
 ## 3. Use
 
