@@ -13,8 +13,9 @@ The plan was reviewed before any circuit existed, by reading the
 requirements and the plan alone and working concrete cases through it.  A
 second reading of the plan added two cases (C1, C2) after the first
 circuits existed; each was checked with the shortest simulation that shows
-it.  Figures below are from the schematic (``signoff sim`` at the corner
-named, no mismatch unless a sample count is given).
+it.  Figures below are from the schematics, as run by ``bash .ci/run``
+(``signoff run signoff/llacap.toml``) at commit e589953, at the corner
+named, with no mismatch unless samples are named.
 
 2. Findings
 ===========

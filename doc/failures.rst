@@ -7,7 +7,8 @@ llacap design failures
 ======================
 
 Each entry gives what failed, the cause and the fix.  Figures are from the
-schematic at the corner named, as run by the bench named.
+schematics at the corner named, as run by ``signoff sim`` on the bench named
+while the block was designed; the closing figures are those of the README.
 
 1. CCII
 =======

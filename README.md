@@ -30,13 +30,13 @@ code.  A two-stage Miller op-amp buffers F into the next stage's 5 pF.
 
 The table below gives the worst corner of every row (tt; slow = ss, 1.62 V,
 -40 C, res and cap high; fast = ff, 1.98 V, 105 C, res and cap low).  It comes
-from `make test` (`signoff run signoff/llacap.toml`) at commit 8087a65, on the
-schematics (no layout is drawn yet), tabulated by
-`python3 -m llacap_measure table`.  The main function is met at typical: the
-whole filter, powered up from 0 V, answers a 20 mV step at code 7 with a time
-constant of 17.1 us (limit 15.84 us to 20.16 us).  Rows not met stand in
-signoff/pending with their reasons; the sign-off verdict is SIGNOFF OPEN, not
-PASS.
+from `bash .ci/run` (`make test`, `signoff run signoff/llacap.toml`) at commit
+e589953, on the schematics (no layout is drawn yet), and was tabulated by
+`python3 -m llacap_measure table`.  That CI run took 7 min 14 s on 8 cores.
+The main function is met at typical: the whole filter, powered up from 0 V,
+answers a 20 mV step at code 7 with a time constant of 17.1 us (limit
+15.84 us to 20.16 us).  Rows not met stand in signoff/pending with their
+reasons, so the verdict is SIGNOFF OPEN, not PASS.
 
 | Row | Limit | Unit | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ PASS.
 | x_conductance | ≤ 4 | nS | 1.013 | slow | yes |
 | squarer_overdrive | ≥ 150 | mV | 152.7 | slow | yes |
 | mirror_in_pole | ≥ 10 | MHz | 9.452 | fast | no |
-| node_ripple | ≤ 1 | mV | not measured | | no |
+| node_ripple | ≤ 1 | mV | 0.007509 | slow | yes |
 | dc_gain_07 | ≥ 0.98, ≤ 1.02 |  | 0.9939 | slow | yes |
 | dc_gain_09 | ≥ 0.98, ≤ 1.02 |  | 0.9867 | slow | yes |
 | ceq_code0_mismatch | ≥ 35.2, ≤ 44.8 | pF | 203.6 | slow sample 18 | no |
