@@ -19,8 +19,13 @@ all: deps netlists decks
 	@$(MAKE) --no-print-directory -j8 $(BENCHES:%=build/typical/%.txt)
 	@echo; echo "Figures at tt, schematic, no mismatch:"; cat $(BENCHES:%=build/typical/%.txt)
 
+# signoff sim exits 1 for a missed row as well as for a run that failed.  A
+# missed row still prints the bench's figures and a 'row ..., missed' line, so
+# only a run without them stops the job.
 build/typical/%.txt: netlists decks
-	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.log 2>&1 || \
+	  { grep -q '^$* tt: ' $@.log && grep -q '^row .*, missed' $@.log && \
+	    ! grep -q '^SIGNOFF \(ERROR\|FAIL\)' $@.log; } || { cat $@.log; exit 1; }
 	@grep -v '^Not a sign-off' $@.log > $@
 
 # ---- Set-up ------------------------------------------------------------------

@@ -14,12 +14,13 @@ Rcode1   code1     0          1k
 Rcode2   code2     0          1k
 
 * ===========================================================================
-* Bias cell, its other outputs into kit nfet diodes
+* Bias cell, its other outputs into kit diodes
 * ===========================================================================
-Xbias vdd 0 iref code0 code1 code2 icc ibuf iba ibb iaa iab ifa ifb io bias
+Xbias vdd 0 iref code0 code1 code2 icc is ima imb iaa iab ifa ifb io ibuf bias
 XMicc    icc       icc        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMiba    iba       iba        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMibb    ibb       ibb        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMima    ima       ima        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMimb    imb       imb        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMis     is        is         vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiaa    iaa       iaa        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMiab    iab       iab        0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMifa     ifa       ifa         0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,10 +30,10 @@ XMio      io        io          0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58
 * ===========================================================================
 * Buffer under test
 * ===========================================================================
-* INP is held at 0.8 V through 100 kOhm, and Cnode stands in for node F's 10 pF.
+* INP is held at 0.8 V through 100 kOhm, and Cnode stands in for node F's 40 pF.
 Vin      source    0          0.8
 Rsource  source    inp        100k
-Cnode    inp       0          10p
+Cnode    inp       0          40p
 Xopamp vdd_opamp 0 inp inn out ibuf opamp
 Cload    out       0          5p
 

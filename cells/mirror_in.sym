@@ -6,27 +6,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 120 {}
-L 4 60 120 -60 120 {}
-L 4 -60 120 -60 -20 {}
-B 5 -63 -3 -57 3 {name=VDD dir=inout}
-L 4 -80 0 -60 0 {}
-T {VDD} -55 -6 0 0 0.2 0.2 {}
-B 5 -63 17 -57 23 {name=VSS dir=inout}
-L 4 -80 20 -60 20 {}
-T {VSS} -55 14 0 0 0.2 0.2 {}
-B 5 -63 37 -57 43 {name=IB dir=inout}
-L 4 -80 40 -60 40 {}
-T {IB} -55 34 0 0 0.2 0.2 {}
-B 5 -63 57 -57 63 {name=IN dir=inout}
-L 4 -80 60 -60 60 {}
-T {IN} -55 54 0 0 0.2 0.2 {}
-B 5 -63 77 -57 83 {name=OUT dir=inout}
-L 4 -80 80 -60 80 {}
-T {OUT} -55 74 0 0 0.2 0.2 {}
-B 5 -63 97 -57 103 {name=SUB dir=inout}
-L 4 -80 100 -60 100 {}
-T {SUB} -55 94 0 0 0.2 0.2 {}
-T {@symname} -50 -40 0 0 0.25 0.25 {}
-T {@name} -50 125 0 0 0.2 0.2 {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 -20 {}
+L 4 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
+T {VDD} -75 14 0 0 0.15 0.15 {}
+L 4 -80 60 -100 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
+T {VSS} -75 54 0 0 0.15 0.15 {}
+L 4 -80 100 -100 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=IN dir=inout}
+T {IN} -75 94 0 0 0.15 0.15 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=OUT dir=inout}
+T {OUT} 75 14 0 1 0.15 0.15 {}
+L 4 -80 140 -100 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=IM dir=in}
+T {IM} -75 134 0 0 0.15 0.15 {}
+T {@symname} -40 -40 0 0 0.2 0.2 {}
+T {@name} -40 185 0 0 0.2 0.2 {}

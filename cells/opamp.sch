@@ -83,6 +83,20 @@ T {C1: 2.9 pF Miller capacitor sets 5 MHz with gm = 100 uS
 R1: 3.9 kOhm, twice 1/gm of M8, moves the right-half-plane zero
 into the left half plane} 1100 200 0 0 0.2 0.2 {}
 
+T {---- OUT pull-down ----} 1000 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=M9 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l9d lab=OUT}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l9g lab=VDD}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l9s lab=pd}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l9b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=M10 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 970 0 1 {name=l10d lab=pd}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l10g lab=VDD}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l10s lab=VSS}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l10b lab=VSS}
+T {M9, M10: always on, under 2 uA against the 40 uA
+output stage.  With IREF absent the buffer has no
+bias, and they pull OUT to VSS} 1100 780 0 0 0.2 0.2 {}
 T {---- Wire loads ----} 1800 -250 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1800 0 0 0 {name=C2 m=1 value=20f}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=lc2p lab=INP}

@@ -26,11 +26,7 @@ THD_PERIODS = 4
 PHASE_BAND = (10e3, 200e3)
 CODES = range(8)
 SETTLED_WINDOW = 50e-6
-FIXED_LEG = 0.5
-
-
-def unit_k(code):
-    return 5 * (code + 2)
+ACTIVE_CODES = range(1, 7)
 
 
 # ---- Benches -----------------------------------------------------------------
@@ -70,10 +66,11 @@ def codes(folder):
         deviation.append(signals.phase_deviation_deg(np.atleast_1d(y)))
         figures[f"ceq{code}_pf"] = ceq_pf[-1]
 
-    # k_a against code 7: C_X and the IB/IA ratio drop out
+    # k_a against code 7, by code/7: C_X and the IB/IA ratio drop out.  Code 0
+    # is passive (no active part), so it has no ratio.
     linearity = []
-    for code in CODES[:-1]:
-        ideal = (code + FIXED_LEG) / (CODES[-1] + FIXED_LEG)
+    for code in ACTIVE_CODES:
+        ideal = code / CODES[-1]
         linearity.append(100 * (active_pf[code] / active_pf[-1] / ideal - 1))
         figures[f"ka_err{code}_pct"] = linearity[-1]
     figures["ka_min_pct"] = min(linearity)
@@ -121,8 +118,17 @@ def filter_(folder):
     }
 
 
+def noiref(folder):
+    """Node voltages above the supply and below VSS, from an operating point written
+    with 'wrdata all'."""
+    data = read_wrdata(folder / "noiref.dat", need=("vdd",), min_rows=1)
+    nodes = [name for name in data if "#" not in name and not name.startswith(("i(", "@"))]
+    levels = np.array([np.real(data[name][0]) for name in nodes])
+    return {"over_v": float(levels.max() - np.real(data["vdd"][0])), "vmin_v": float(levels.min())}
+
+
 BENCHES = {"ceq": ceq, "phase": phase, "codes": codes, "thd": thd, "lpf": lpf,
-           "node": node, "filter": filter_}
+           "node": node, "filter": filter_, "noiref": noiref}
 
 
 def main(argv):

@@ -34,3 +34,18 @@ def test_missing_run_fails(tmp_path, capsys):
 
 def test_unknown_bench_is_refused():
     assert main(["nosuchbench"]) == 2
+
+
+def test_noiref_takes_node_extremes(tmp_path, capsys):
+    names = ["out", "xdut.f", "vdd#branch", "xdut.xbias.n1", "vdd"]
+    write(tmp_path / "noiref.dat", names, [[0.02], [0.79], [-3e-4], [1.83], [1.8]])
+    assert main(["noiref", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["over_v"]) == pytest.approx(0.03)
+    assert float(printed["vmin_v"]) == pytest.approx(0.02)
+
+
+def test_noiref_without_nodes_fails(tmp_path, capsys):
+    write(tmp_path / "noiref.dat", ["vdd#branch", "out"], [[-3e-4], [0.0]])
+    assert main(["noiref", str(tmp_path)]) == 1
+    assert "missing: vdd" in capsys.readouterr().err
