@@ -16,13 +16,13 @@ T {VDD} -55 -6 0 0 0.2 0.2 {}
 B 5 -63 17 -57 23 {name=VSS dir=inout}
 L 4 -80 20 -60 20 {}
 T {VSS} -55 14 0 0 0.2 0.2 {}
-B 5 -63 37 -57 43 {name=INB dir=inout}
+B 5 -63 37 -57 43 {name=INB dir=in}
 L 4 -80 40 -60 40 {}
 T {INB} -55 34 0 0 0.2 0.2 {}
 B 5 -63 57 -57 63 {name=FO dir=inout}
 L 4 -80 60 -60 60 {}
 T {FO} -55 54 0 0 0.2 0.2 {}
-B 5 -63 77 -57 83 {name=IO dir=inout}
+B 5 -63 77 -57 83 {name=IO dir=in}
 L 4 -80 80 -60 80 {}
 T {IO} -55 74 0 0 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}

@@ -7,17 +7,16 @@
 * ===========================================================================
 * X and XF are joined here, so a bench can break the follower loop at the
 * CCII's own ports.  C_X is the MIM plus about 0.3 pF of X parasitics.
-.subckt core VDD VSS Y FO ICC IBA IBB IAA IAB IFA IFB IO
-xry    Y YF VSS                                  sky130_fd_pr__res_high_po  w=0.69 l=105.6
-xcy    YF VSS                                    sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xccii  VDD VSS YF X X ZP ZN ICC                  ccii
+.subckt core VDD VSS Y FO ICC IS IMA IMB IAA IAB IFA IFB IO
+xccii  VDD VSS Y X X ZP ZN ICC IS                ccii
 xcx    X VSS                                     sky130_fd_pr__cap_mim_m3_1  w=42.9 l=42.9
 
-* Multiplier: side A takes +i, side B -i; FO sinks I1 - I2
-xmia   VDD VSS IBA ZP SQA_IN SQA_SUB             mirror_in
-xmib   VDD VSS IBB ZN SQB_IN SQB_SUB             mirror_in
-xsqa   VDD VSS SQA_IN SQA_SUB FO IAA IFA         squarer
-xsqb   VDD VSS SQB_IN SQB_SUB OB IAB IFB         squarer
+* Multiplier: side A takes IB + 60 i from ZN, side B IB - 60 i from ZP;
+* FO sinks the difference of the squarers' sums
+xmia   VDD VSS ZN SQA_IN IMA                     mirror_in
+xmib   VDD VSS ZP SQB_IN IMB                     mirror_in
+xsqa   VDD VSS SQA_IN FO IAA IFA                 squarer
+xsqb   VDD VSS SQB_IN OB IAB IFB                 squarer
 xmo    VDD VSS OB FO IO                          mirror_out
 .ends core
 
@@ -25,15 +24,18 @@ xmo    VDD VSS OB FO IO                          mirror_out
 * active_cap: bias, core and the node's own capacitor C_F
 * ===========================================================================
 * F is the core's Y input and the node capacitor; FO is the multiplier's
-* output, joined to F one level up.  C_F = 30 pF (four 7.5 pF MIMs) keeps the
-* node loop's gain C_EQ/C_F - 1 at 5 for code 7, and sets the fixed leg f = 0.5.
+* output, joined to F one level up.  C_F = 40 pF with the parasitics at F
+* (four MIMs) is the whole of C_EQ at code 0 and keeps the node loop's gain
+* C_EQ/C_F - 1 at 3.5 for code 7.  RD puts the node loop's zero on the
+* CCII's second pole.
 .subckt active_cap VDD VSS F FO IREF CODE0 CODE1 CODE2 IBUF
-xbias  VDD VSS IREF CODE0 CODE1 CODE2 ICC IBUF IBA IBB IAA IAB IFA IFB IO  bias
-xcore  VDD VSS F FO ICC IBA IBB IAA IAB IFA IFB IO                    core
-xcf1   F VSS                                 sky130_fd_pr__cap_mim_m3_1  w=61.1 l=61.1
-xcf2   F VSS                                 sky130_fd_pr__cap_mim_m3_1  w=61.1 l=61.1
-xcf3   F VSS                                 sky130_fd_pr__cap_mim_m3_1  w=61.1 l=61.1
-xcf4   F VSS                                 sky130_fd_pr__cap_mim_m3_1  w=61.1 l=61.1
+xbias  VDD VSS IREF CODE0 CODE1 CODE2 ICC IS IMA IMB IAA IAB IFA IFB IO IBUF  bias
+xcore  VDD VSS F FO ICC IS IMA IMB IAA IAB IFA IFB IO                       core
+xrd    F FD VSS                              sky130_fd_pr__res_high_po  w=2.85 l=2.25
+xcf1   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
+xcf2   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
+xcf3   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
+xcf4   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
 .ends active_cap
 
 * ===========================================================================

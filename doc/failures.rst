@@ -117,3 +117,89 @@ while the block was designed; the closing figures are those of the README.
    k_a now moves -5 % at slow and -10 % at
    fast against the bench's target (still outside the -0.3 % to +0.8 %
    window).
+
+5. Second cut: bias
+===================
+
+5.1 Unit-current loop with 40 degrees of margin at fast
+   The loop that forces the ZTC gate-source voltage across R_u was
+   compensated with 1.3 pF and a 60 kOhm zero resistor.  Fix: a 35 um MIM
+   with a 90 kOhm zero resistor; the margin is 80 degrees or more (bias
+   bench).
+
+5.2 Loop margin read 4 % off
+   Cause: the resistance that the kit reports for a res_high_po leaves out
+   its temperature coefficient, and the bench divided by it.  Fix: the bench
+   reads the injection resistor from its own drop at 10 Hz.
+
+5.3 IS code error of 1.3 % at slow
+   Cause: leg cascodes of different widths fell in different model bins,
+   and the units sat at the edge of saturation.  Fix: one 1/1 um cascode a
+   unit and a higher cascode bias; the error is 0.02 %.
+
+5.4 IA 6 % low at slow, which cancelled the tilt
+   Cause: the IREF copy sat at 0.27 V of VDS while its diode sat at 0.75 V,
+   and a long nfet still moves 2 % over that span.  Fix: L = 8 um with
+   self-cascodes on both; IA moves 0.7 % from tt.
+
+5.5 Tilt of only 7 %
+   Cause: a 0.35 um wide R_u has a smaller corner spread than the filter's
+   0.69 um resistor.  Fix: R_u drawn at 0.69 um, as the filter resistor; the
+   tilt is -5.3 % at slow and +7.0 % at fast.
+
+6. Second cut: mirror_in
+========================
+
+6.1 Ratio read as 31 at code 1
+   Cause: the bench's 10 MOhm beside the stand-in sink drew current from IN
+   and was not counted.  Fix: an ammeter reads the whole IN current.
+
+6.2 Input cascode in triode at code 1
+   Cause: a fixed cascode bias.  Fix: the cascode gate is taken from the
+   mirror gate through a 150 kOhm and pfet-capacitor filter.
+
+6.3 Follower loop unstable with 2/8 um and 3/6 um units
+   The margin fell from 17 degrees to below zero with 12 dB to 37 dB of
+   peaking.  Cause: with the kit's 40/60 split of channel charge the input
+   unit has a right-half-plane zero near gm/C, below the loop's crossover at
+   code 1.  Fix: 1/6 um units; the ratio sigma is 1.3 % rather than 1 %.
+
+6.4 xschem stopped with no netlist
+   Cause: a symbol pin's direction differed from the schematic pin's.  Fix:
+   the two made equal.
+
+7. Second cut: CCII
+===================
+
+7.1 Output device at the edge of triode
+   With the nfet cascode bias from a long diode, the output device's drain
+   sat at 0.27 V and its copies were 1.35 % off; the cascode sources also
+   moved 0.27 V over the corners.  Fix: each cascode bias is a replica device
+   on 0.45 V of res_high_po.
+
+7.2 pfet units and the IS cascode in triode at slow or fast
+   Cause: 1/1 um pfet cascodes need about 1.1 V of VSG.  Fix: 8/0.5 um
+   cascodes on the replica bias.
+
+7.3 Y-to-X gain error of 0.8 % to 0.96 % at slow
+   Cause: the pair's drains sat 0.5 V apart and their output conductances
+   differed.  Fix: an nfet follower on the load mirror lifts d1 to g's
+   level; the error is 0.06 % to 0.25 %.  Cascoding the pair instead made
+   R_g follow the code and cut the code-1 margin to 31 degrees.
+
+7.4 IS reference port at 0.19 V at slow
+   A plain pfet diode at 933 nA left the bias cell's sink out of
+   saturation.  Fix: the reference units' gates are driven by a follower
+   from the IS port, which sits at 0.87 V at slow; a 1 pF MIM on IS makes
+   that node dominant, because without it the reference loop rang after
+   code steps.
+
+7.5 Model-bin stops
+   An nfet 4/1 with nf = 2 or 4 and a pfet 4/1 with nf = 4 stopped ngspice
+   (negative Dsub).  Fix: single fingers or 1 um units.
+
+7.6 ZN inversion node at 6.3 MHz
+   No unit that matches to 1 % reaches 40 MHz at 233 nA: 0.5/20 um gives
+   1.7 MHz, 0.5/8 um (chosen) 6.3 MHz at 2.4 % a unit.  A follower-driven
+   gate does not fit in 1.62 V.  Not fixed: side B carries this pole (see
+   the node and phase rows).

@@ -102,13 +102,13 @@ def phase_margin_deg(frequency, loop_gain):
     loop_gain = np.asarray(loop_gain)
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = np.nonzero(magnitude > 1)[0]
+    if len(above) == 0:
+        return 180.0
     peak = int(np.argmax(magnitude))
     if abs(phase[peak]) > 90:
         raise MeasureError(f"loop gain is at {phase[peak]:.0f} degrees where it peaks: "
                            "positive feedback or a reversed probe")
-    above = np.nonzero(magnitude > 1)[0]
-    if len(above) == 0:
-        return 180.0
     falls = np.nonzero(magnitude[above[0]:] <= 1)[0]
     if len(falls) == 0:
         raise MeasureError("loop gain never falls through 1 within the swept range")

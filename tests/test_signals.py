@@ -115,6 +115,11 @@ def test_loop_below_one_cannot_oscillate():
     assert signals.phase_margin_deg(frequency, loop) == 180
 
 
+def test_vanishing_loop_of_any_phase_cannot_oscillate():
+    frequency, loop, _ = two_pole_loop(1000, 10e3, 1e6)
+    assert signals.phase_margin_deg(frequency, -1e-7 * loop) == 180
+
+
 def test_node_loop_rising_from_a_zero():
     # node F: T = M * sRC/(1 + sRC) * H(s), gain rises through 1, peaks, falls
     frequency = np.logspace(3, 10, 2801)
