@@ -2,9 +2,10 @@
 * ---------------------------------------------------------------------------
 
 .include circuits/llacap.spice
+.param powered=0
 
 * ---- Supply ramps from 0 V in 10 us; IREF unconnected; code 7 ---------------
-vdd     vdd    0      pwl(0 0 10u {vdd})
+vdd     vdd    0      pwl(0 {vdd*powered} 10u {vdd})
 rcode0  vdd    code0  1k
 rcode1  vdd    code1  1k
 rcode2  vdd    code2  1k
@@ -24,6 +25,10 @@ set wr_vecnames
 tran 0.1u 200u
 let out_v = v(out)[length(v(out)) - 1]
 echo "out_v = $&out_v"
+let last = length(v(out)) - 1
+print v(xdut.ibuf)[last] v(xdut.xbuf.first)[last] v(xdut.xbuf.mirror)[last] v(xdut.f)[last] v(xdut.xbuf.tail)[last]
+alterparam powered = 1
+reset
 op
 wrdata noiref.dat all
 .endc

@@ -97,6 +97,47 @@ C {devices/lab_pin.sym} 1020 1000 0 1 {name=l10b lab=VSS}
 T {M9, M10: always on, under 2 uA against the 40 uA
 output stage.  With IREF absent the buffer has no
 bias, and they pull OUT to VSS} 1100 780 0 0 0.2 0.2 {}
+T {---- Bias-absent detector ----} 1800 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M11 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=lm11d lab=sense}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=lm11g lab=IBUF}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=lm11s lab=VSS}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=lm11b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=lm12d lab=sense}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=lm12g lab=VSS}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=lm12s lab=pu1}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=lm12b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M13 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=lm13d lab=pu1}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=lm13g lab=VSS}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=lm13s lab=VDD}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=lm13b lab=VDD}
+T {M11: IBUF copy, holds sense low while the buffer is biased.
+M12, M13: always on, about 0.5 uA, lift sense when IBUF is absent} 1900 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M14 L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=lm14d lab=senseb}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=lm14g lab=sense}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=lm14s lab=VSS}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=lm14b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=lm15d lab=senseb}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=lm15g lab=VSS}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=lm15s lab=pu2}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=lm15b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=lm16d lab=pu2}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=lm16g lab=VSS}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=lm16s lab=VDD}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=lm16b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=M17 L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=lm17d lab=first}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=lm17g lab=senseb}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=lm17s lab=VDD}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=lm17b lab=VDD}
+T {M14-M16: inverter, senseb falls only when IBUF is absent.
+M17: then lifts first to VDD, so M8 is off and
+M9, M10 take OUT to VSS; off and drawing nothing in normal use} 2500 780 0 0 0.2 0.2 {}
 T {---- Wire loads ----} 1800 -250 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1800 0 0 0 {name=C2 m=1 value=20f}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=lc2p lab=INP}
