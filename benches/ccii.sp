@@ -34,8 +34,8 @@ Xccii    vdd_ccii  0 y x xf zp zn icc is ccii
 XCx      x         0          sky130_fd_pr__cap_mim_m3_1 W=42.9 L=42.9 MF=1 m=1
 
 * Z outputs at the mirror_in input level
-Vzp      zp        0          1.1
-Vzn      zn        0          1.1
+Vzp      zp        0          0.7
+Vzn      zn        0          0.7
 
 * Loop broken between X and XF: Vprobe in series (XF side positive),
 * Iprobe injects into X
@@ -132,7 +132,7 @@ set bw_mhz = "$&bw_mhz"
 
 * Closed-loop poles from 1/H = (g0 + a s + b s^2)/(1 - c s), solved at 0.5 MHz
 * and 2 MHz.  The zero 1/c is the output device's transcapacitance, which
-* a 20 um channel puts near 15 MHz, so a plain two-pole fit reads it as a
+* an 8 um channel puts near 55 MHz; a plain two-pole fit would read it as a
 * complex pair.
 ac lin 4 0.5meg 2meg
 let n    = length(frequency) - 1

@@ -28,7 +28,7 @@ Xmi vdd_mi 0 in out im mirror_in
 * Follower loop: Ipos and Ineg form a voltage injection across RF, Ipos
 * alone a current injection into the follower gate.
 Ipos     0         xmi.follow dc 0 ac 0
-Ineg     in        0          dc 0 ac 0
+Ineg     xmi.sense 0          dc 0 ac 0
 
 .control
 set num_threads=1
@@ -92,7 +92,7 @@ foreach code 1 7
   alter ineg acmag = 1
   ac dec 40 10k 3g
   set voltage_run = $curplot
-  let rf = real(v(xmi.follow)[0] - v(in)[0])
+  let rf = real(v(xmi.follow)[0] - v(xmi.sense)[0])
   let tv = rf/v(xmi.follow) - 1
   let follower = db(v(xmi.gate)/v(xmi.follow))
   let follower = follower - follower[0]
@@ -106,7 +106,7 @@ foreach code 1 7
   alter ineg acmag = 0
   ac dec 40 10k 3g
   let rf    = {$voltage_run}.rf
-  let drive = (v(xmi.follow) - v(in))/rf
+  let drive = (v(xmi.follow) - v(xmi.sense))/rf
   let ti    = drive/(1 - drive)
   let tv    = {$voltage_run}.tv
   let loop  = (tv*ti - 1)/(tv + ti + 2)

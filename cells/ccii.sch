@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------------------
-ccii.sch -- class-A CCII, long nfet output device, 4:1 Z copies
+ccii.sch -- class-A CCII with 4:1 nfet Z copies
 ---------------------------------------------------------------------------} -600 -500 0 0 0.3 0.3 {}
 
 T {---- Ports ----} -600 -250 0 0 0.3 0.3 {}
@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=licb lab=VSS}
 T {MICC: ICC diode, 10 uA at 0.5 uA a square.  Every sink
 below copies this density in 5 um fingers} 160 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MT L=1 W=300 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MT L=1 W=360 nf=72 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=ltd lab=tail}
 C {devices/lab_pin.sym} -20 200 0 0 {name=ltg lab=ICC}
 C {devices/lab_pin.sym} 20 230 0 1 {name=lts lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=ltb lab=VSS}
-T {MT: 140 uA tail.  The low density keeps it saturated
+T {MT: 170 uA tail.  The low density keeps it saturated
 on the 0.18 V left under the lvt pair at slow} 160 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MBN L=1.25 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -93,7 +93,7 @@ voltage.  MBNP is left 0.08 V at slow, just saturated, and
 only trims the leg current there} 160 1580 0 0 0.2 0.2 {}
 
 T {---- Follower: lvt pair and its load ----} 900 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MN1 L=0.5 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=MN1 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=ln1d lab=d1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=ln1g lab=XF}
 C {devices/lab_pin.sym} 920 30 0 1 {name=ln1s lab=tail}
@@ -104,9 +104,12 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=ln2d lab=g}
 C {devices/lab_pin.sym} 880 200 0 0 {name=ln2g lab=Y}
 C {devices/lab_pin.sym} 920 230 0 1 {name=ln2s lab=tail}
 C {devices/lab_pin.sym} 920 200 0 1 {name=ln2b lab=VSS}
-T {MN1, MN2: 73 uA a side in weak inversion, gm 1.57 mS.
-gm1 sets the loop's crossover, so the pair takes most of
-the supply current} 1060 80 0 0 0.2 0.2 {}
+T {MN1, MN2: 85 uA a side in weak inversion, gm 1.8 mS on
+the Y side.  gm1 sets the loop's crossover, so the pair takes
+most of the supply current.  MN1 is a third of MN2's width
+because its gate capacitance carries F's swing through the
+tail into X, and MO copies that current into both Z outputs.
+The unequal pair holds X 55 mV above Y, which draws no current} 1060 80 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MPD L=1.5 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 1 {name=lpds lab=VDD}
@@ -140,17 +143,17 @@ a plain diode d1 is 0.5 V under g at slow, and the pair's
 output conductances differ enough to make a Y-to-X gain
 error of 0.8 %.  4 uA puts the dg pole near 40 MHz} 1060 880 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MG L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MG L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=lgd lab=g}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=lgg lab=g}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=lgs lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=lgb lab=VSS}
 T {MG: with MN2's output conductance it sets R_g near
-19 kOhm and the gate pole near 14 MHz.  Wider spreads the
-closed-loop poles apart, narrower makes them complex} 1060 1180 0 0 0.2 0.2 {}
+20 kOhm, so the closed-loop poles sit at 3.3 MHz and 25 MHz.
+Wider spreads them apart, narrower makes them complex} 1060 1180 0 0 0.2 0.2 {}
 
 T {---- Output device and Z copies ----} 1800 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MO L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MO L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=lod lab=od}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=log lab=g}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=los lab=VSS}
@@ -162,10 +165,12 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=locg lab=vbcn}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=locs lab=od}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=locb lab=VSS}
 T {MO: output device, one unit at I_s = IS/4 (233 nA at code 7),
-Vov 0.33 V, sigma(I)/I 0.95 % (1.05 % at ss).  Its transit
-time puts a right-half-plane zero near 16 MHz in the loop} 1960 -20 0 0 0.2 0.2 {}
+Vov 0.19 V, sigma(I)/I 2.40 % (2.64 % at ss).  L = 8 um trades
+matching for the units' transit time, which delays the Z current
+inside the node loop.  At 20 um the delay alone cost that loop
+its margin; at 10 um it cost 8 degrees against 8 um} 1960 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MZP[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MZP[3:0] L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=lzpd lab=zpd}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=lzpg lab=g}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=lzps lab=VSS}
@@ -177,7 +182,7 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=lzqg lab=vbcn}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=lzqs lab=zpd}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=lzqb lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MZA[3:0] L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MZA[3:0] L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 1 {name=lzad lab=zad}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=lzag lab=g}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=lzas lab=VSS}
@@ -189,10 +194,10 @@ C {devices/lab_pin.sym} 1780 1000 0 0 {name=lzbg lab=vbcn}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=lzbs lab=zad}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=lzbb lab=VSS}
 T {MZP, MZA: ZP copy and ZN's copy into n, four units each
-of MO, 233 nA a unit, Vov 0.33 V, sigma(I)/I 0.95 % a unit
-(1.05 % at ss)} 1960 580 0 0 0.2 0.2 {}
+of MO, 233 nA a unit, Vov 0.19 V, sigma(I)/I 2.40 % a unit
+(2.64 % at ss)} 1960 580 0 0 0.2 0.2 {}
 T {MOC, MZPC, MZAC: one 1/1 cascode a unit, so every unit
-sees od on its drain whatever X, ZP or n do (ZP from 0.7 V
+sees od on its drain whatever X, ZP or n do (ZP from 0.6 V
 to 1.4 V)} 1960 780 0 0 0.2 0.2 {}
 
 T {---- ZN inversion ----} 2700 -250 0 0 0.3 0.3 {}
@@ -221,7 +226,7 @@ C {devices/lab_pin.sym} 2720 630 0 1 {name=liws lab=izd}
 C {devices/lab_pin.sym} 2720 600 0 1 {name=liwb lab=VSS}
 T {MID, MIZ: n takes 2 IS from MS2 less IS - 4i from MZA, so
 MID carries IS + 4i and MIZ copies it to ZN.  233 nA a unit,
-Vov 0.20 V, sigma(I)/I 2.4 % a unit (2.6 % at ss).  L = 8 um
+Vov 0.19 V, sigma(I)/I 2.40 % a unit (2.64 % at ss).  L = 8 um
 trades matching for the node's pole, 6.3 MHz against 1.7 MHz
 with 0.5/20 units} 2860 180 0 0 0.2 0.2 {}
 T {MIDC, MIZC: low-voltage cascodes at vbcn, so MID and

@@ -26,12 +26,12 @@ xmo    VDD VSS OB FO IO                          mirror_out
 * F is the core's Y input and the node capacitor; FO is the multiplier's
 * output, joined to F one level up.  C_F = 40 pF with the parasitics at F
 * (four MIMs) is the whole of C_EQ at code 0 and keeps the node loop's gain
-* C_EQ/C_F - 1 at 3.5 for code 7.  RD puts the node loop's zero on the
-* CCII's second pole.
+* C_EQ/C_F - 1 at 3.5 for code 7.  RD (about 300 Ohm) puts the node loop's
+* zero near 13 MHz, where it buys the most margin against the path's lag.
 .subckt active_cap VDD VSS F FO IREF CODE0 CODE1 CODE2 IBUF
 xbias  VDD VSS IREF CODE0 CODE1 CODE2 ICC IS IMA IMB IAA IAB IFA IFB IO IBUF  bias
 xcore  VDD VSS F FO ICC IS IMA IMB IAA IAB IFA IFB IO                       core
-xrd    F FD VSS                              sky130_fd_pr__res_high_po  w=2.85 l=2.25
+xrd    F FD VSS                              sky130_fd_pr__res_high_po  w=2.85 l=1.4
 xcf1   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
 xcf2   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
 xcf3   FD VSS                                sky130_fd_pr__cap_mim_m3_1  w=69.55 l=69.55
