@@ -230,24 +230,24 @@ C {devices/lab_pin.sym} 1070 580 0 1 {name=l134 lab=is_ref}
 C {devices/lab_pin.sym} 1070 550 0 1 {name=l135 lab=VDD}
 T {MPA, MPC: four 4/8 um units each at 0.5 uA, 0.15 V overdrive,
 1.07 % a unit, so Iu reaches the IS reference within 0.76 %} 800 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 850 0 0 {name=RU1 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 850 0 0 {name=RU1 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 820 0 0 {name=l136 lab=iu_a}
 C {devices/lab_pin.sym} 800 880 0 0 {name=l137 lab=ru1}
 C {devices/lab_pin.sym} 780 850 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 920 850 0 0 {name=RU2 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 850 0 0 {name=RU2 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l139 lab=ru1}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l140 lab=ru2}
 C {devices/lab_pin.sym} 900 850 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1040 850 0 0 {name=RU3 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 850 0 0 {name=RU3 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 820 0 0 {name=l142 lab=ru2}
 C {devices/lab_pin.sym} 1040 880 0 0 {name=l143 lab=ru3}
 C {devices/lab_pin.sym} 1020 850 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1160 850 0 0 {name=RU4 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1160 850 0 0 {name=RU4 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 820 0 0 {name=l145 lab=ru3}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l146 lab=VSS}
 C {devices/lab_pin.sym} 1140 850 0 0 {name=l147 lab=VSS}
-T {RU1-RU4: 911 um of 0.69 um res_high_po, the width of the filter's
-100 kOhm, so Iu = V_GS/R_u (2.0 uA at tt) follows that resistor} 800 920 0 0 0.2 0.2 {}
+T {RU1-RU4: 303 um of 0.69 um res_high_po, the width of the filter's
+100 kOhm, 6.0 uA at tt; Iu = V_GS/R_u - I_fix (2.0 uA at tt) follows that resistor} 800 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 850 0 0 {name=CC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 820 0 0 {name=l148 lab=iu_a}
 C {devices/lab_pin.sym} 1350 880 0 0 {name=l149 lab=cz}
@@ -255,6 +255,20 @@ C {sky130_fd_pr/res_high_po.sym} 1500 850 0 0 {name=RZ W=0.35 L=90 model=res_hig
 C {devices/lab_pin.sym} 1500 820 0 0 {name=l150 lab=cz}
 C {devices/lab_pin.sym} 1500 880 0 0 {name=l151 lab=ztc_d}
 C {devices/lab_pin.sym} 1480 850 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 550 0 0 {name=MFX[3:0] L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} 1780 550 0 0 {name=l322 lab=VBP}
+C {devices/lab_pin.sym} 1820 580 0 1 {name=l323 lab=fx_mid}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l324 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MFXK L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 670 0 1 {name=l325 lab=fx_mid}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l326 lab=VCP}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l327 lab=iu_a}
+C {devices/lab_pin.sym} 1820 700 0 1 {name=l328 lab=VDD}
+T {MFX, MFXK: I_fix, four IREF units (4 uA) into the R_u node, so
+R_u takes 6 uA and Iu = V_GS/R_u - I_fix moves three times the
+resistor's tilt: k_a -16 % at slow, +21 % at fast (S4, 9.4), where
+the squarer's gain moves +7 % and -10 % with temperature} 1860 760 0 0 0.2 0.2 {}
 T {CC, RZ: 35 um MIM from the R_u node to MZTC's drain with a 90 um
 zero resistor; margin 80 deg or more, gain margin 9 dB or more} 1350 920 0 0 0.2 0.2 {}
 

@@ -143,14 +143,15 @@ a plain diode d1 is 0.5 V under g at slow, and the pair's
 output conductances differ enough to make a Y-to-X gain
 error of 0.8 %.  4 uA puts the dg pole near 40 MHz} 1060 880 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MG L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MG L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=lgd lab=g}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=lgg lab=g}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=lgs lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=lgb lab=VSS}
-T {MG: with MN2's output conductance it sets R_g near
-20 kOhm, so the closed-loop poles sit at 3.3 MHz and 25 MHz.
-Wider spreads them apart, narrower makes them complex} 1060 1180 0 0 0.2 0.2 {}
+T {MG: with MN2's output conductance it sets R_g.  2/1 um, not
+1/1: on the extracted core the wiring at X, Z and the squarers
+took the node loop to -28 deg at fast with 1/1; 2/1 spreads the
+closed-loop poles apart and gives 54 deg there} 1060 1180 0 0 0.2 0.2 {}
 
 T {---- Output device and Z copies ----} 1800 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MO L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

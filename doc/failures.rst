@@ -6,9 +6,11 @@
 llacap design failures
 ======================
 
-Each entry gives what failed, the cause and the fix.  Figures are from the
-schematics at the corner named, as run by ``signoff sim`` on the bench named
-while the block was designed; the closing figures are those of the README.
+Each entry gives what failed, the cause and the fix.  Figures are from
+``signoff sim signoff/llacap.toml BENCH`` at the corner named, with no
+mismatch: on the schematics in sections 1 to 7, and in section 8 on the
+extracted core (bias and buffer as schematics) unless the entry says
+otherwise.  The closing figures are those of the README.
 
 1. CCII
 =======
@@ -168,6 +170,14 @@ while the block was designed; the closing figures are those of the README.
    Cause: a symbol pin's direction differed from the schematic pin's.  Fix:
    the two made equal.
 
+6.5 mirror_in lag with a flat magnitude
+   The mirror lagged 34 degrees at 10 MHz with its gain flat to 20 MHz in
+   the circuit, where its own bench showed a 50 MHz -3 dB point.  Cause:
+   the 40 fF of wire load on the Z net sat inside the follower loop.  Fix: a
+   common-gate nfet between IN and the sensed node, IN held near 0.68 V by
+   a replica branch; 14 degrees at 10 MHz.  Its first sizing peaked 2.3 dB,
+   mended with a 16 um follower.
+
 7. Second cut: CCII
 ===================
 
@@ -203,3 +213,73 @@ while the block was designed; the closing figures are those of the README.
    1.7 MHz, 0.5/8 um (chosen) 6.3 MHz at 2.4 % a unit.  A follower-driven
    gate does not fit in 1.62 V.  Not fixed: side B carries this pole (see
    the node and phase rows).
+
+7.7 F fed through into both Z outputs
+   At 20 MHz the Z current ran 1.3 times the X current.  Cause: the wide
+   feedback-side lvt device's gate capacitance carried F into X, and the
+   output device copied it.  Fix: that device made 40 um wide, a third of
+   the Y side.
+
+7.8 Node loop at -1.4 degrees on the first integration
+   The CCII's poles at 2.8 MHz and 7.2 MHz with 0.5/20 um output units,
+   mirror_in's follower loop loaded by the Z net, and the ZN node near
+   6 MHz put three lags under the loop's 7 MHz crossover (node bench, tt).
+   Fix: 0.5/8 um output units, a 170 uA tail and R_g retuned (poles 3.3 MHz
+   and 25 MHz), mirror_in's common-gate input, R_d about 300 Ohm; 46 to 48
+   degrees at every corner.
+
+8. Drawn core and the corners
+=============================
+
+8.1 k_a 5 % low at tt
+   C_EQ at code 7 read 171 pF on the extracted core and 167 pF on the
+   schematic, against 180 pF.  Cause, from the currents along the chain
+   at code 7 (AC, tt): the 42.9 um MIM at X gives 3.70 pF and the Z
+   outputs carry 4.04 times its current, so the X devices add under
+   0.05 pF, not the 0.3 pF that the plan assumed; the drawn X net adds
+   0.1 pF.  Fix: the MIM made 44.05 um a side, so C_X is 4.0 pF on the
+   extracted core; code 7 reads 177.5 pF at tt.
+
+8.2 The squarer's gain moves with temperature and undid the tilt
+   The squarer bench gives g7 0.2932 at tt, 0.3136 at slow (+7 %) and
+   0.2624 at fast (-10.5 %), against a tilt of -5.3 % and +7.0 % from the
+   bias cell; C_EQ at code 7 was 148.6 pF at fast (limit 158.4).  Cause:
+   the law of a 0.59/3 um nfet at 0.2 V to 0.6 V of overdrive, not the
+   process: a device sweep gives gain/ideal 0.884 at tt, 0.778 at tt and
+   105 C, 0.945 at tt and -40 C.  A square law that holds over temperature
+   needs short devices or less than 150 mV of overdrive (squarer_overdrive
+   row); moving the loop's reference devices R1 and R2 into moderate
+   inversion left the drift as it was (+7.9 % and -11.2 %).  Fix, in the
+   bias cell: I_fix, four IREF units (4 uA), into the R_u node, with R_u
+   shortened to 303 um, so Iu = V_GS/R_u - I_fix moves three times the
+   resistor's tilt: k_a -15.8 % at slow and +20.9 % at fast (bias bench).
+   C_EQ at code 7 is 170.9 pF at fast and 182.7 pF at slow.
+
+8.3 Node loop lost its margin on the extracted core
+   The node bench on the extracted core gave -3.0 degrees at tt, 20.8 at
+   slow and -27.6 at fast (46 to 62 on the schematic).  The step response
+   at tt crept past its final value 100 us after the step, and the fast
+   filter transient did not finish in 15 minutes.  Cause: the core's wiring,
+   about 100 fF on each internal net, lumped to ground on the schematic
+   costs 39 degrees (ccii 7, mirror_in 11, squarers 11, core nets 13), and
+   two couplings into current-mode nodes (X to squarer A's D, 16 fF; ZP to
+   squarer B's D, 11 fF) about 11 degrees more.  Fix: the CCII's gate diode
+   MG made 2/1 um, which spreads its closed-loop poles to 1.7 MHz and
+   38 MHz; 52 degrees at fast, 72 at tt, 84 at slow.  Its cost is the
+   admittance phase: 7.9 to 8.2 degrees against 5 (phase_code7 stays
+   pending).  A smaller R_d or removing the two couplings alone gave 8 to
+   9 degrees.
+
+8.4 Code 0 read 2.5 % higher in the mismatch bench
+   ceqmm (AC) gave 45.5 pF at slow where ceq (20 mV peak) gave 44.4 pF.
+   Cause: at code 0 the CCII carries no standing current, so its
+   small-signal input capacitance differs from the 20 mV figure.  Fix: the
+   mismatch bench uses the row's own stimulus (20 mV peak at 10 kHz, four
+   periods, a 0.5 us step).
+
+8.5 Code 0 at the edge of both limits
+   With C_F passive the window at code 0 is the MIM's own (+11.8 % and
+   -11.0 % with the parasitics at F against ±12 %).  C_F made 69.66 um a
+   side (four MIMs) to sit midway: 44.50 pF at slow and 35.46 pF at fast
+   (ceq bench, extracted core), 0.7 % inside each limit.
+

@@ -31,15 +31,19 @@ ACTIVE_CODES = range(1, 7)
 
 # ---- Benches -----------------------------------------------------------------
 
-def ceq(folder):
+def ceq(folder, codes=(0, 7)):
     figures = {}
-    for code in (0, 7):
+    for code in codes:
         data = read_wrdata(folder / f"ceq{code}.dat", need=("time", "vnode", "inode"))
         voltage = signals.phasor(data["time"], data["vnode"], CEQ_FREQUENCY, CEQ_PERIODS)
         current = signals.phasor(data["time"], data["inode"], CEQ_FREQUENCY, CEQ_PERIODS)
         y = signals.admittance(voltage, current)
         figures[f"c{code}_pf"] = float(signals.capacitance_pf(CEQ_FREQUENCY, y))
     return figures
+
+
+def ceqmm(folder):
+    return ceq(folder, codes=(0,))
 
 
 def phase(folder):
@@ -127,7 +131,7 @@ def noiref(folder):
     return {"over_v": float(levels.max() - np.real(data["vdd"][0])), "vmin_v": float(levels.min())}
 
 
-BENCHES = {"ceq": ceq, "phase": phase, "codes": codes, "thd": thd, "lpf": lpf,
+BENCHES = {"ceq": ceq, "ceqmm": ceqmm, "phase": phase, "codes": codes, "thd": thd, "lpf": lpf,
            "node": node, "filter": filter_, "noiref": noiref}
 
 

@@ -27,6 +27,18 @@ def test_ceq_prints_both_codes(tmp_path, capsys):
     assert float(printed["c7_pf"]) == pytest.approx(180, rel=5e-3)
 
 
+def test_ceqmm_reads_code_0_alone(tmp_path, capsys):
+    frequency = 10e3
+    time = np.linspace(0, 4 / frequency, 801)
+    voltage = 0.8 + 0.02 * np.sin(2 * np.pi * frequency * time)
+    write(tmp_path / "ceq0.dat", ["time", "vnode", "inode"],
+          [time, voltage, 44e-12 * np.gradient(voltage, time)])
+    assert main(["ceqmm", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["c0_pf"]
+    assert float(printed["c0_pf"]) == pytest.approx(44, rel=5e-3)
+
+
 def test_missing_run_fails(tmp_path, capsys):
     assert main(["ceq", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err

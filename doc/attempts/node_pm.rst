@@ -23,3 +23,18 @@ smaller of codes 0 and 7, at tt, slow and fast.  Figures are from
    7.2 MHz), the ZN inversion node 52° on side B, and mirror_in 17° at 5 MHz
    and 34° at 10 MHz with its magnitude still flat; the loop crosses near
    7 MHz.
+
+3. Faster CCII and mirror_in (commit 0b94185)
+   The CCII's output device and Z copies shortened to 0.5/8 um, its tail
+   raised to 170 uA and the pair made unequal (the X side a third as wide,
+   which cuts the feedthrough of F into both Z outputs); mirror_in given a
+   common-gate input so the Z net's wire load leaves its follower loop, and
+   1/2.5 um units; R_d about 300 Ohm (zero near 13 MHz).  The CCII's poles
+   are 3.3 MHz and 25 MHz.  47.8° at tt, 46.3° at slow, 47.7° at fast: met,
+   with little margin.  Tries given up on the way (tt, node_pm / phase):
+   0.5/10 um units 19.9° to 46.1° with 4.8° to 5.4°; 0.5/9 um 32.7° to
+   48.4° with 4.7° to 5.2°; a cascoded pair 40.8° / 5.24° and 57.5° /
+   6.02°; a 60 uA mirror follower 49.3° / 4.86° with its own loop at 28°;
+   1/3 um mirror units 44.9° at slow and fast.  The squarer with
+   mirror_out now lags 15° at 10 MHz with 12 % of excess gain, and a loop
+   model puts about 20° more margin there.
