@@ -223,31 +223,31 @@ C {devices/lab_pin.sym} 820 520 0 1 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 780 550 0 0 {name=l129 lab=iu_e}
 C {devices/lab_pin.sym} 820 580 0 1 {name=l130 lab=iu_a}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l131 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 550 0 0 {name=MPC[3:0] L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 550 0 0 {name=MPC L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 520 0 1 {name=l132 lab=VDD}
 C {devices/lab_pin.sym} 1030 550 0 0 {name=l133 lab=iu_e}
 C {devices/lab_pin.sym} 1070 580 0 1 {name=l134 lab=is_ref}
 C {devices/lab_pin.sym} 1070 550 0 1 {name=l135 lab=VDD}
-T {MPA, MPC: four 4/8 um units each at 0.5 uA, 0.15 V overdrive,
-1.07 % a unit, so Iu reaches the IS reference within 0.76 %} 800 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 850 0 0 {name=RU1 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
+T {MPA, MPC: 4/8 um units at 0.5 uA, 0.15 V overdrive, 1.07 % a unit;
+MPC, one unit, gives the IS reference the flat part of Iu, 0.5 uA} 800 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 850 0 0 {name=RU1 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 820 0 0 {name=l136 lab=iu_a}
 C {devices/lab_pin.sym} 800 880 0 0 {name=l137 lab=ru1}
 C {devices/lab_pin.sym} 780 850 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 920 850 0 0 {name=RU2 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 850 0 0 {name=RU2 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l139 lab=ru1}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l140 lab=ru2}
 C {devices/lab_pin.sym} 900 850 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1040 850 0 0 {name=RU3 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 850 0 0 {name=RU3 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 820 0 0 {name=l142 lab=ru2}
 C {devices/lab_pin.sym} 1040 880 0 0 {name=l143 lab=ru3}
 C {devices/lab_pin.sym} 1020 850 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1160 850 0 0 {name=RU4 W=0.69 L=75.64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1160 850 0 0 {name=RU4 W=0.69 L=227.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 820 0 0 {name=l145 lab=ru3}
 C {devices/lab_pin.sym} 1160 880 0 0 {name=l146 lab=VSS}
 C {devices/lab_pin.sym} 1140 850 0 0 {name=l147 lab=VSS}
-T {RU1-RU4: 303 um of 0.69 um res_high_po, the width of the filter's
-100 kOhm, 6.0 uA at tt; Iu = V_GS/R_u - I_fix (2.0 uA at tt) follows that resistor} 800 920 0 0 0.2 0.2 {}
+T {RU1-RU4: 911 um of 0.69 um res_high_po, the width of the filter's
+100 kOhm, so the loop's 2.0 uA = V_GS/R_u follows that resistor} 800 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 850 0 0 {name=CC model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 820 0 0 {name=l148 lab=iu_a}
 C {devices/lab_pin.sym} 1350 880 0 0 {name=l149 lab=cz}
@@ -255,20 +255,58 @@ C {sky130_fd_pr/res_high_po.sym} 1500 850 0 0 {name=RZ W=0.35 L=90 model=res_hig
 C {devices/lab_pin.sym} 1500 820 0 0 {name=l150 lab=cz}
 C {devices/lab_pin.sym} 1500 880 0 0 {name=l151 lab=ztc_d}
 C {devices/lab_pin.sym} 1480 850 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 550 0 0 {name=MFX[3:0] L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 520 0 1 {name=l321 lab=VDD}
-C {devices/lab_pin.sym} 1780 550 0 0 {name=l322 lab=VBP}
-C {devices/lab_pin.sym} 1820 580 0 1 {name=l323 lab=fx_mid}
-C {devices/lab_pin.sym} 1820 550 0 1 {name=l324 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MFXK L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 670 0 1 {name=l325 lab=fx_mid}
-C {devices/lab_pin.sym} 1780 700 0 0 {name=l326 lab=VCP}
-C {devices/lab_pin.sym} 1820 730 0 1 {name=l327 lab=iu_a}
-C {devices/lab_pin.sym} 1820 700 0 1 {name=l328 lab=VDD}
-T {MFX, MFXK: I_fix, four IREF units (4 uA) into the R_u node, so
-R_u takes 6 uA and Iu = V_GS/R_u - I_fix moves three times the
-resistor's tilt: k_a -16 % at slow, +21 % at fast (S4, 9.4), where
-the squarer's gain moves +7 % and -10 % with temperature} 1860 760 0 0 0.2 0.2 {}
+T {---- Unit current, PTAT part: I_p = n U_T ln(8 x 1 uA / I_p) / (2 R_p) ----} 4000 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1100 0 0 {name=MPT1 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1070 0 1 {name=l409 lab=VDD}
+C {devices/lab_pin.sym} 3980 1100 0 0 {name=l410 lab=VBP}
+C {devices/lab_pin.sym} 4020 1130 0 1 {name=l411 lab=pt1_mid}
+C {devices/lab_pin.sym} 4020 1100 0 1 {name=l412 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1250 0 0 {name=MPT1K L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 1220 0 1 {name=l413 lab=pt1_mid}
+C {devices/lab_pin.sym} 3980 1250 0 0 {name=l414 lab=VCP}
+C {devices/lab_pin.sym} 4020 1280 0 1 {name=l415 lab=pa}
+C {devices/lab_pin.sym} 4020 1250 0 1 {name=l416 lab=VDD}
+T {MPT1, MPT1K: one IREF unit, 1 uA, into MA} 4060 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4350 1150 0 0 {name=MA[3:0] L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4370 1120 0 1 {name=l417 lab=pa}
+C {devices/lab_pin.sym} 4330 1150 0 0 {name=l418 lab=pa}
+C {devices/lab_pin.sym} 4370 1180 0 1 {name=l419 lab=VSS}
+C {devices/lab_pin.sym} 4370 1150 0 1 {name=l420 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4650 1150 0 0 {name=MB[31:0] L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4670 1120 0 1 {name=l421 lab=pb}
+C {devices/lab_pin.sym} 4630 1150 0 0 {name=l422 lab=pa}
+C {devices/lab_pin.sym} 4670 1180 0 1 {name=l423 lab=p}
+C {devices/lab_pin.sym} 4670 1150 0 1 {name=l424 lab=VSS}
+T {MA, MB: 5/1 um units in weak inversion, MA four at 1 uA (0.05 uA a
+square), MB 32 at 0.75 uA, so V_GS(MA) - V_GS(MB) = n U_T ln(8 x 1 uA/I_p)
+sits across R_p.  sigma(V_T) 1.1 mV for MA, 0.4 mV for MB: 1.7 % of I_p} 4350 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 1100 0 0 {name=MPB L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 1070 0 1 {name=l425 lab=VDD}
+C {devices/lab_pin.sym} 5080 1100 0 0 {name=l426 lab=pb}
+C {devices/lab_pin.sym} 5120 1130 0 1 {name=l427 lab=pb}
+C {devices/lab_pin.sym} 5120 1100 0 1 {name=l428 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5350 1100 0 0 {name=MPP L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5370 1070 0 1 {name=l429 lab=VDD}
+C {devices/lab_pin.sym} 5330 1100 0 0 {name=l430 lab=pb}
+C {devices/lab_pin.sym} 5370 1130 0 1 {name=l431 lab=p}
+C {devices/lab_pin.sym} 5370 1100 0 1 {name=l432 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 1100 0 0 {name=MPPC[1:0] L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5620 1070 0 1 {name=l433 lab=VDD}
+C {devices/lab_pin.sym} 5580 1100 0 0 {name=l434 lab=pb}
+C {devices/lab_pin.sym} 5620 1130 0 1 {name=l435 lab=is_ref}
+C {devices/lab_pin.sym} 5620 1100 0 1 {name=l436 lab=VDD}
+T {MPB, MPP, MPPC: 4/8 um units at 0.75 uA.  MPB takes MB's current, MPP
+puts the same into p, so R_p carries 2 I_p; MPPC, two units, gives the
+IS reference 1.5 uA.  Iu = 0.5 uA flat + 1.5 uA PTAT, both over a
+res_high_po: k_a follows 1/R and rises with temperature, where the
+squarer's gain falls (+7 % at -40 C, -10.5 % at 105 C): -17 % at slow,
++21 % at fast, +4 % at ss with res and cap low, -3 % at ff with res
+and cap high (bias bench)} 5100 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6100 1150 0 0 {name=RP W=0.69 L=107 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 6100 1120 0 0 {name=l437 lab=p}
+C {devices/lab_pin.sym} 6100 1180 0 0 {name=l438 lab=VSS}
+C {devices/lab_pin.sym} 6080 1150 0 0 {name=l439 lab=VSS}
+T {RP: 107 um of 0.69 um res_high_po, as R_u, about 40 kOhm} 6150 1200 0 0 0.2 0.2 {}
 T {CC, RZ: 35 um MIM from the R_u node to MZTC's drain with a 90 um
 zero resistor; margin 80 deg or more, gain margin 9 dB or more} 1350 920 0 0 0.2 0.2 {}
 
