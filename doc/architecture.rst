@@ -45,8 +45,8 @@ IB/15 rather than IB/60.  The table gives each quantity at tt.
      - Value
      - Reason
    * - Unit current Iu
-     - 2 uA, V_GS(ZTC)/R_u
-     - follows 1/R of the res_high_po, so k_a tilts with the resistor (section 5)
+     - 2 uA: 0.5 uA V_GS(ZTC)/R_u and 1.5 uA PTAT/R_p
+     - follows 1/R of the res_high_po and rises with temperature (section 5)
    * - IB = code·Iu
      - 0 to 14 uA
      - k_a = 5·code with n = 60 and IA = 12 uA; k_a(7) = 35
@@ -66,8 +66,8 @@ IB/15 rather than IB/60.  The table gives each quantity at tt.
      - 40 pF in series with R_d ≈ 400 Ohm res_high_po
      - node loop gain M = 3.5 at code 7, zero on the CCII's second pole
    * - C_X
-     - 42.9 um MIM plus X parasitics, 4.0 pF
-     - unchanged
+     - 44.05 um MIM plus the drawn X net, 4.0 pF
+     - 4.0 pF as in the first cut
 
 The bias cell sinks IS = IB/15 from a pfet reference diode inside the CCII,
 which mirrors it into the X source (I_s) and into the source of 8·I_s that
@@ -186,41 +186,67 @@ phase row applies there.  mirror_in's slowest active bias is code 1 (133 nA).
 5. Gain over the corners
 ========================
 
-Iu is the gate-source voltage of a diode-connected 2/8 um nfet_01v8 at its
-zero-temperature-coefficient current (about 3 uA from IREF), applied across
-a res_high_po R_u.  IA comes from IREF, so k_a = n·IB/(2·IA) follows
-V_GS/R_u, and the product k_a·R does not move with temperature.  With the
-kit's V_GS (+2.6 % at ss, -40 C and -2.6 % at ff, 105 C) k_a moves -7.3 % at
-slow and +9.1 % at fast.  With C_X and C_F following the MIM corner the rows
-land as below (hand figures, exact k_a at tt, 0.3 pF of non-MIM parasitics
-in C_X and 0.5 pF at F).
+k_a = n·IB/(2·IA) times the squarers' own law.  IA comes from IREF; IB is
+code·Iu, and Iu carries the corners:
+
+* Flat part, 0.5 uA: the gate-source voltage of a 2/8 um nfet_01v8 at its
+  zero-temperature-coefficient current (3 uA from IREF), forced across a
+  res_high_po R_u (911 um of 0.69 um) by a loop; one of the loop's four
+  output units reaches the IS reference.
+* PTAT part, 1.5 uA: V_GS(MA) - V_GS(MB) = n·U_T·ln(8 x 1 uA / I_p) from
+  two groups of 5/1 um nfets in weak inversion (four at 1 uA from IREF,
+  32 at I_p), across R_p, 107 um of the same res_high_po; two copies
+  reach the IS reference.
+
+Both parts follow 1/R of the filter's resistor, so k_a·R holds where the
+resistor alone moves (the crossings with res against the transistors).  The
+PTAT part rises with temperature, where the squarers' gain falls: a
+0.59/3 um nfet at 0.2 V to 0.6 V of overdrive gives the squarer 7 % more
+gain at -40 C and 10.5 % less at 105 C than at 27 C (squarer bench), a
+drift of the device's law that no size meeting the 150 mV overdrive row
+removes (doc/failures.rst, 8.2).  An earlier cut took the whole correction
+from the resistor (Iu = V_GS/R_u - I_fix, three times its tilt); it held
+the main corners and broke the crossings (failures 8.6).
+
+Figures below: ``signoff sim signoff/llacap.toml bias`` and ``ceq``, ``lpf``
+at commit 94150e8, extracted core with bias and buffer as schematics, no
+mismatch; the crossings are in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25
 
-   * - Row
+   * - Figure
      - Slow
      - Fast
      - Limit
+   * - k_a at code 7 against tt (bias)
+     - -16.5 %
+     - +21.0 %
+     - at most -3 % / at least +3 %
+   * - squarer gain g7 against tt
+     - +7.0 %
+     - -10.5 %
+     -
    * - ceq_code0
-     - 44.55 pF
-     - 35.39 pF
+     - 44.50 pF
+     - 35.46 pF
      - 35.2 pF to 44.8 pF
    * - ceq_code7
-     - 188 pF
-     - 173 pF
+     - 186.2 pF
+     - 175.4 pF
      - 158.4 pF to 201.6 pF
    * - f3db_code6
-     - 8.6 kHz
-     - 11.6 kHz
+     - 8.79 kHz
+     - 11.42 kHz
      - 7.5 kHz to 12.5 kHz
 
-The code-0 window is the MIM's own: ±11.8 % against ±12 %, so C_F is sized
-from the simulated total at F to sit between the slow and fast limits, about
-0.5 % inside each.  Two rows of the project's own hold the tilt (k_a at code
-7 at least 3 % under its tt value at slow and 3 % over at fast), and ib_ratio
-is judged as IS at each code against code 7, by code/7, within 0.3 %.
+The code-0 window is the MIM's own (+11.8 % and -11.0 % with the parasitics
+at F, against ±12 %), so C_F is sized from the simulated total at F to sit
+midway, 0.7 % inside each limit.  Two rows of the project's own hold the
+tilt (k_a at code 7 at least 3 % under its tt value at slow and 3 % over at
+fast), and ib_ratio is judged as IS at each code against code 7, by code/7,
+within 0.3 %.
 
 6. Blocks and ports
 ===================

@@ -249,11 +249,12 @@ otherwise.  The closing figures are those of the README.
    105 C, 0.945 at tt and -40 C.  A square law that holds over temperature
    needs short devices or less than 150 mV of overdrive (squarer_overdrive
    row); moving the loop's reference devices R1 and R2 into moderate
-   inversion left the drift as it was (+7.9 % and -11.2 %).  Fix, in the
-   bias cell: I_fix, four IREF units (4 uA), into the R_u node, with R_u
-   shortened to 303 um, so Iu = V_GS/R_u - I_fix moves three times the
-   resistor's tilt: k_a -15.8 % at slow and +20.9 % at fast (bias bench).
-   C_EQ at code 7 is 170.9 pF at fast and 182.7 pF at slow.
+   inversion left the drift as it was (+7.9 % and -11.2 %).  First fix
+   (commit 9002db8), in the bias cell: I_fix, four IREF units (4 uA), into
+   the R_u node, with R_u shortened to 303 um, so Iu = V_GS/R_u - I_fix
+   moves three times the resistor's tilt: k_a -15.8 % at slow and +20.9 %
+   at fast, C_EQ at code 7 170.9 pF at fast and 182.7 pF at slow.  It
+   failed at the crossings (8.6).
 
 8.3 Node loop lost its margin on the extracted core
    The node bench on the extracted core gave -3.0 degrees at tt, 20.8 at
@@ -265,7 +266,8 @@ otherwise.  The closing figures are those of the README.
    two couplings into current-mode nodes (X to squarer A's D, 16 fF; ZP to
    squarer B's D, 11 fF) about 11 degrees more.  Fix: the CCII's gate diode
    MG made 2/1 um, which spreads its closed-loop poles to 1.7 MHz and
-   38 MHz; 52 degrees at fast, 72 at tt, 84 at slow.  Its cost is the
+   38 MHz; 52 degrees at fast, 72 at tt, 84 at slow (commit 9002db8; 48.6
+   at fast with the unit current of 94150e8).  Its cost is the
    admittance phase: 7.9 to 8.2 degrees against 5 (phase_code7 stays
    pending).  A smaller R_d or removing the two couplings alone gave 8 to
    9 degrees.
@@ -282,4 +284,19 @@ otherwise.  The closing figures are those of the README.
    -11.0 % with the parasitics at F against ±12 %).  C_F made 69.66 um a
    side (four MIMs) to sit midway: 44.50 pF at slow and 35.46 pF at fast
    (ceq bench, extracted core), 0.7 % inside each limit.
+
+8.6 The amplified tilt broke the crossings
+   With Iu = V_GS/R_u - I_fix the bias bench gave k_a +78.7 % at ss with
+   res and cap low and -59.1 % at ff with res and cap high; C_EQ at code 7
+   read 269.6 pF and 95.8 pF there, and the filter's time constant 11.6 us
+   at ff with res and cap high (crossings at commit 9002db8).  Cause:
+   tripling the resistor's tilt to undo the squarer's temperature drift
+   made k_a·R move with R squared.  Fix (commit 94150e8): Iu = 0.5 uA of
+   V_GS(ZTC)/R_u plus 1.5 uA of a PTAT voltage, n U_T ln(8 x 1 uA / I_p)
+   from two weak-inversion nfet groups, over R_p, a res_high_po of the same
+   width.  Both parts follow 1/R, and the PTAT part rises with temperature
+   where the squarer's gain falls.  Bias bench: k_a -16.5 % at slow, +21.0 %
+   at fast, +4.4 % at ss with res and cap low, -2.6 % at ff with res and
+   cap high; C_EQ at code 7 is 175.4 pF at fast and 186.2 pF at slow (ceq
+   bench, extracted core).
 

@@ -42,6 +42,29 @@ def read_values(path):
     return values
 
 
+def read_sources(config):
+    """{bench: source} for the benches of a configuration.  A bench whose deck
+    includes the SPICE level that holds a drawn cell (one with a layout key)
+    simulates that cell's extraction; every other bench its schematics."""
+    config = Path(config)
+    root = config.parent.parent
+    data = tomllib.loads(config.read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+    sources = {}
+    for bench in data.get("bench", []):
+        deck = root / bench["deck"]
+        if not deck.is_file():
+            raise MeasureError(f"{deck}: no such file (bench {bench['name']})")
+        text = deck.read_text()
+        levels = [line.split()[1] for line in text.splitlines()
+                  if line.lower().startswith(".include") and len(line.split()) > 1]
+        holds = [name for name in drawn for level in levels
+                 if (root / level).is_file()
+                 and f".subckt {name} " in (root / level).read_text().lower()]
+        sources[bench["name"]] = "extracted " + ", ".join(sorted(set(holds))) if holds else "schematic"
+    return sources
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -54,15 +77,19 @@ def limit_text(row):
 def markdown(config, values_path):
     rows = read_rows(config)
     values = read_values(values_path)
-    lines = ["| Row | Limit | Unit | Worst | Where | Met |", "|---|---|---|---|---|---|"]
+    sources = read_sources(config)
+    lines = ["| Row | Limit | Unit | Worst | Where | Met | Source |",
+             "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         measured = values.get(name)
+        source = sources.get(row["figure"].split(".")[0], "no bench")
         if not measured:
-            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not measured | | no |")
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not measured | | no "
+                         f"| {source} |")
             continue
         where, value = worst(measured, row.get("min"), row.get("max"))
         met = row.get("min", value) <= value <= row.get("max", value)
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | {value:.4g} "
-                     f"| {where} | {'yes' if met else 'no'} |")
+                     f"| {where} | {'yes' if met else 'no'} | {source} |")
     return "\n".join(lines) + "\n"

@@ -23,15 +23,23 @@ def test_included_and_own_rows_are_listed():
 
 
 def test_minimum_row_reports_its_failing_corner():
-    assert table_rows()["gain"][3:] == ["48.5", "slow", "no"]
+    assert table_rows()["gain"][3:6] == ["48.5", "slow", "no"]
 
 
 def test_window_row_takes_the_least_margin():
-    assert table_rows()["window"][3:] == ["199", "slow", "yes"]
+    assert table_rows()["window"][3:6] == ["199", "slow", "yes"]
 
 
 def test_unmeasured_row_is_not_met():
-    assert table_rows()["leak"][3:] == ["not measured", "", "no"]
+    assert table_rows()["leak"][3:6] == ["not measured", "", "no"]
+
+
+def test_bench_on_the_drawn_level_is_extracted():
+    assert table_rows()["gain"][6] == "extracted core"
+
+
+def test_bench_on_leaf_schematics_is_schematic():
+    assert table_rows()["leak"][6] == "schematic"
 
 
 def test_garbled_values_fail():

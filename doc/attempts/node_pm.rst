@@ -38,3 +38,14 @@ smaller of codes 0 and 7, at tt, slow and fast.  Figures are from
    1/3 um mirror units 44.9° at slow and fast.  The squarer with
    mirror_out now lags 15° at 10 MHz with 12 % of excess gain, and a loop
    model puts about 20° more margin there.
+
+4. Drawn core (commit 9002db8, extracted core)
+   Attempt 3's circuit on the extracted core: -3.0° at tt, 20.8° at slow,
+   -27.6° at fast; the filter's step at tt crept past its final value and
+   its fast transient did not finish in 15 minutes.  The core's wiring
+   lumped to ground on the schematic costs 39° (CCII 7°, mirror_in 11°,
+   squarers 11°, core nets 13°) and two couplings, X to squarer A's D
+   (16 fF) and ZP to squarer B's D (11 fF), about 11° more.  The CCII's
+   gate diode MG made 2/1 um spreads its closed-loop poles to 1.7 MHz and
+   38 MHz: 72.4° at tt, 83.9° at slow, 52.1° at fast, met.  It costs
+   phase_code7 (attempt 4 there).
