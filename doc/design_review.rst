@@ -102,7 +102,7 @@ or run that covers it, and its status.
      - high
      - Allocation redone against 45 mV at typical (RSS 39 mV).
      - Locked row offset_sigma, 30 samples at every corner.
-     - Open, listed: 63.1 mV sigma at slow, 55.0 mV at fast (30 samples each); 47.7 mV at slow on another draw of the same chain (doc/attempts/offset_sigma.rst).
+     - Open, listed: 65.4 mV sigma at tt, 63.1 mV at slow, 55.0 mV at fast (30 samples each, CI run at 2c4daec); 47.7 mV at slow on another draw of the same chain (doc/attempts/offset_sigma.rst).
    * - R7
      - A plain 1:60 mirror at 50 nA to 280 nA has its pole under 1 MHz.
      - high

@@ -42,3 +42,7 @@ Figures are from ``signoff sim signoff/llacap.toml offset --samples 30``.
    copies of the squarers (1.2 % and 2.5 % a unit) and mirror_out carry
    almost all of it, and they were not made larger, which would slow the
    multiplier inside the node loop (node_pm attempt 4).
+
+   The whole CI run at commit 2c4daec (same circuit as 94150e8, ``bash
+   .ci/run``, extracted core) adds tt: 65.4 mV at tt, 63.1 mV at slow,
+   55.0 mV at fast, 30 samples each.

@@ -36,7 +36,60 @@ by 550 um):
 
 ## 2. Results
 
-RESULTS
+Figures of the whole CI run (`bash .ci/run` on a fresh clone with an empty
+HOME, commit 2c4daec, 8 cores, 500 s): `signoff run` on signoff/llacap.toml
+at tt, slow and fast, with the core extracted from layout/core.tcl and the
+bias cell and buffer simulated from their schematics (the Source column says
+which). Worst is the figure at the corner (or mismatch sample) nearest to
+its limit, or farthest past it. The verdict is SIGNOFF OPEN: phase_code7, offset_sigma, ka_low,
+ceq_code0_mismatch and model_agrees are not met and stand on
+signoff/pending with their figures and recorded attempts; noise_out is a
+stretch row and gates nothing. The main function at typical (main_typ) is
+met: 18.21 us against 15.84 to 20.16 us. signoff/llacap_core.toml gives
+SIGNOFF PASS in the same run: DRC and LVS of the drawn core, its extraction
+(82086 um²) and ceq_code7 on the extracted core at every corner.
+
+| Row | Limit | Unit | Worst | Where | Met | Source |
+|---|---|---|---|---|---|---|
+| ceq_code0 | ≥ 35.2, ≤ 44.8 | pF | 35.46 | fast | yes | extracted core |
+| ceq_code7 | ≥ 158.4, ≤ 201.6 | pF | 186.2 | slow | yes | extracted core |
+| phase_code7 | ≤ 5 | deg | 8.278 | slow | no | extracted core |
+| f3db_code6 | ≥ 7.5, ≤ 12.5 | kHz | 11.42 | fast | yes | extracted core |
+| thd_code7 | ≤ 1 | % | 0.3619 | fast | yes | extracted core |
+| offset_sigma | ≤ 60 | mV | 65.4 | tt, sigma of 30 samples | no | extracted core |
+| buffer_pm | ≥ 55 | deg | 72.72 | fast | yes | schematic |
+| power_typ | ≤ 1.2 | mW | 1.017 | tt | yes | extracted core |
+| noise_out (stretch) | ≤ 300 | uVrms | 929.3 | tt | no | extracted core |
+| monotonic | ≥ 1 | pF | 16.71 | slow | yes | extracted core |
+| capacitive | ≤ 45 | deg | 0.8149 | fast | yes | extracted core |
+| main_typ | ≥ 15.84, ≤ 20.16 | us | 18.21 | tt | yes | extracted core |
+| main_corners | ≥ 13.5, ≤ 22.5 | us | 20.24 | slow | yes | extracted core |
+| startup | ≥ -60, ≤ 60 | mV | -1.412 | fast | yes | extracted core |
+| ccii_pm | ≥ 55 | deg | 82.16 | slow | yes | schematic |
+| node_pm | ≥ 45 | deg | 48.59 | fast | yes | extracted core |
+| model_agrees | ≤ 5 | % | not measured | | no | no bench |
+| ka_low | ≥ -0.3 | % | -8.746 | slow | no | extracted core |
+| ka_high | ≤ 0.8 | % | -0.3086 | slow | yes | extracted core |
+| z_standing_p | ≥ -4.4, ≤ 4.4 | nA | 0.09042 | fast | yes | schematic |
+| z_standing_n | ≥ -4.4, ≤ 4.4 | nA | 0.1668 | fast | yes | schematic |
+| x_conductance | ≤ 4 | nS | 0.8997 | fast | yes | schematic |
+| squarer_overdrive | ≥ 150 | mV | 160.2 | slow | yes | schematic |
+| mirror_in_pole | ≥ 10 | MHz | 16.69 | fast | yes | schematic |
+| node_ripple | ≤ 1 | mV | 0.05355 | slow | yes | extracted core |
+| dc_gain_07 | ≥ 0.98, ≤ 1.02 |  | 0.9922 | fast | yes | extracted core |
+| dc_gain_09 | ≥ 0.98, ≤ 1.02 |  | 0.9903 | slow | yes | extracted core |
+| ceq_code0_mismatch | ≥ 35.2, ≤ 44.8 | pF | 35.03 | fast sample 12 | no | extracted core |
+| ib_ratio | ≤ 0.3 | % | 0.01902 | fast | yes | schematic |
+| ka_tilt_slow | ≤ -3 | % | -16.54 | slow | yes | schematic |
+| ka_tilt_fast | ≥ 3 | % | 21.02 | fast | yes | schematic |
+| mirror_in_loop_pm | ≥ 45 | deg | 48.32 | slow | yes | schematic |
+| squarer_loop_pm | ≥ 45 | deg | 57.82 | fast | yes | schematic |
+| open_pin_level | ≤ 0.3 | V | 0 | tt | yes | extracted core |
+| open_pin_ceq | ≥ 88, ≤ 112 | pF | 91.83 | fast | yes | extracted core |
+| noiref_out | ≤ 0.1 | V | 2.235e-06 | fast | yes | extracted core |
+| noiref_vmax | ≤ 0.05 | V | 0 | tt | yes | extracted core |
+| noiref_vmin | ≥ -0.05 | V | 0 | tt | yes | extracted core |
+| bias_loop_pm | ≥ 45 | deg | 85.43 | fast | yes | schematic |
 
 ## 3. Use
 
