@@ -8,13 +8,13 @@ CONFIG   := signoff/llacap.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := ccii mirror_in mirror_out squarer bias opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES  := ceq phase codes node thd lpf filter offset noise opamp ccii squarer bias ceqmm
+BENCHES  := ceq phase codes node thd lpf filter offset noise opamp ccii squarer bias ceqmm model
 PACKAGES := numpy scipy pytest
 
-.PHONY: all deps netlists decks test pytest signoff results clean
+.PHONY: all deps netlists decks model test pytest signoff results clean
 
 # ---- Main job: every bench at tt ----------------------------------------------
-all: deps netlists decks
+all: deps netlists decks model build/layout/core.gds
 	@rm -rf build/typical && mkdir -p build/typical
 	@$(MAKE) --no-print-directory -j8 $(BENCHES:%=build/typical/%.txt)
 	@echo; echo "Figures at tt, schematic, no mismatch:"; cat $(BENCHES:%=build/typical/%.txt)
@@ -22,7 +22,7 @@ all: deps netlists decks
 # signoff sim exits 1 for a missed row as well as for a run that failed.  A
 # missed row still prints the bench's figures and a 'row ..., missed' line, so
 # only a run without them stops the job.
-build/typical/%.txt: netlists decks
+build/typical/%.txt: netlists decks model
 	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.log 2>&1 || \
 	  { grep -q '^$* tt: ' $@.log && grep -q '^row .*, missed' $@.log && \
 	    ! grep -q '^SIGNOFF \(ERROR\|FAIL\)' $@.log; } || { cat $@.log; exit 1; }
@@ -45,16 +45,23 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 
 decks: benches/codes.sp
 
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/llacap.osdi
+
+build/model/llacap.osdi: model/llacap.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 benches/codes.sp: benches/codes.py
 	$(PYTHON) $<
 
 # ---- Tests and sign-off ---------------------------------------------------------
-test: deps netlists decks pytest signoff
+test: deps netlists decks model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists decks build/layout/core.gds
+signoff: netlists decks model build/layout/core.gds
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
