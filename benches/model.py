@@ -11,7 +11,7 @@
 #   2. model: build/model/llacap.osdi with those parameters, C_EQ at 10 kHz
 #      at each code;
 #   3. transistors: the active capacitor (extracted core, bias and buffer as
-#      cells) at each code, C_EQ at 10 kHz, as benches/codes.py builds it.
+#      cells) at each code, C_EQ at 10 kHz, driven as benches/codes.py drives it.
 # Prints the parameters, both C_EQ at each code and ceq_err_pct, the largest
 # difference.  No parameter comes from step 3.  Exits non-zero when a run
 # fails or a figure is missing.
@@ -24,8 +24,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import codes as codes_deck  # noqa: E402
 
 CODES = range(8)
 F_CEQ = 10e3            # C_EQ frequency, Hz
@@ -271,15 +269,27 @@ def upper_levels():
     return re.sub(r"(?ms)^\.subckt core .*?^\.ends core\s*$", "", text)
 
 
-def transistor_deck(env, folder):
+def transistor_deck(env, folder, vdd):
+    """One active capacitor, stepped through the codes: eight copies of the
+    extracted core in one deck take over 5 GB."""
     (folder / "levels.spice").write_text(upper_levels())
-    deck = codes_deck.deck().replace(".include circuits/llacap.spice", ".include levels.spice")
-    lines = deck.splitlines()
-    at = lines.index(".control")
-    lines = head("model bench: the transistors at each code", env) + lines[1:at] + [".control", "set num_threads=1",
-                                                                                   f"ac lin 1 {F_CEQ:g} {F_CEQ:g}"]
+    lines = head("model bench: the transistors at each code", env)
+    lines += [".include levels.spice",
+              "vdd     vdd    0      {vdd}",
+              "iref    vdd    iref   10u",
+              "rref    vdd    iref   10meg"]
+    lines += [f"vbit{b}   bit{b}   0      0\nrcode{b}  bit{b}   code{b}  1k" for b in range(3)]
+    lines += ["vin     src    0      dc 0.8 ac 1",
+              "rsrc    src    sense  100",
+              "vsense  sense  f      0",
+              "xdut    vdd 0 f f iref code0 code1 code2 ibuf  active_cap",
+              "xbuf    vdd 0 f out out ibuf  opamp",
+              "cload   out 0 5p",
+              ".control", "set num_threads=1"]
     for c in CODES:
-        lines += echo(f"ceq{c}", f"imag(i(vsense{c})/v(f{c}))/(2*pi*{F_CEQ:g})")
+        lines += [f"alter vbit{b} dc = {vdd * ((c >> b) & 1):g}" for b in range(3)]
+        lines += [f"ac lin 1 {F_CEQ:g} {F_CEQ:g}"]
+        lines += echo(f"ceq{c}", f"imag(i(vsense)/v(f))/(2*pi*{F_CEQ:g})")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -302,7 +312,7 @@ def main():
         + " ".join(f"{k}={v:.6g}" for k, v in p.items()) + "\n")
 
     model = need(run("model", model_deck(p, env, vdd), folder), [f"ceq{c}" for c in CODES], "model")
-    trans = need(run("transistors", transistor_deck(env, folder), folder), [f"ceq{c}" for c in CODES],
+    trans = need(run("transistors", transistor_deck(env, folder, vdd), folder), [f"ceq{c}" for c in CODES],
                  "transistors")
 
     errors = []

@@ -300,3 +300,35 @@ otherwise.  The closing figures are those of the README.
    cap high; C_EQ at code 7 is 175.4 pF at fast and 186.2 pF at slow (ceq
    bench, extracted core).
 
+
+9. Model bench
+==============
+
+9.1 The blocks gave k_a 3.4 % high
+   The first model bench read k_a(7) = 36.48 from the blocks against 35.3
+   from the extracted active capacitor, so the model read C_EQ(7) at
+   185.5 pF against 182.0 pF at tt.  Cause: the bias cell's outputs were
+   each loaded by a kit nfet diode, whose level differs from the pins that
+   they feed.  The cell's IA output gave 11.88 uA into the diode and
+   12.09 uA into the squarer's IA pin (1.15 V), so the squarers' gain read
+   1.2 % high, and the rest came from the same cause in the other legs.
+   Fix: the bias cell feeds every block as it feeds the core, each output
+   behind an ammeter.  The model then reads 183.5 pF (0.8 %).
+
+9.2 Code 0 read 3.3 % low
+   The model gave 39.25 pF at code 0 against 40.60 pF.  Cause: at code 0
+   the CCII carries no standing current, so its loop does not bootstrap
+   Y's gate capacitance, which then adds 1.37 pF at F.  Fix: the model's
+   node capacitance gains c_y0, Y's capacitance at code 0 less its value
+   at code 7, both from the CCII block (0.05 % at code 0).
+
+9.3 The transistor step took 5 GB
+   Eight copies of the active capacitor with the extracted core in one
+   deck took 5.4 GB a corner, 16 GB for a CI run with three corners at
+   once.  Fix: one copy stepped through the codes, 1.1 GB at most and
+   2 minutes a corner.
+
+9.4 ngspice's ac lin 2 gives one point
+   The block pass asked for 10 kHz and 200 kHz with `ac lin 2` and got
+   only the first.  Fix: `ac lin 3` (10 kHz, 105 kHz, 200 kHz), read at
+   the first and last point.

@@ -52,6 +52,12 @@ def read_sources(config):
     drawn = [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
     sources = {}
     for bench in data.get("bench", []):
+        if "command" in bench:
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            held = sorted(set(drawn) & set(cells))
+            sources[bench["name"]] = ("model, against extracted " + ", ".join(held)) if held else "model"
+            continue
         deck = root / bench["deck"]
         if not deck.is_file():
             raise MeasureError(f"{deck}: no such file (bench {bench['name']})")
