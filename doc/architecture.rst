@@ -282,3 +282,97 @@ The port lists below replace the first cut's.
    * - active_cap
      - VDD VSS F FO IREF CODE0 CODE1 CODE2 IBUF
      - C_F of 40 pF in series with R_d
+
+7. Model
+========
+
+model/llacap.va models the active capacitor at F for OpenVAF and ngspice.
+The code enters as three continuous voltages, weighted 1, 2 and 4, so a
+code step is as smooth as its pins.  The equations are these:
+
+.. code-block:: text
+
+   C_EQ(code) = C_node + k_a(code)·C_X
+   k_a        = 5·(f + code)·(1 + e(code))        f = 0, e straight between codes
+   i_a        = k_a·(C_X·dv_s/dt + g_X·(v_s − v_q))
+   I(F)       = C_node·dV/dt + g_FO·(V − v_q) + i_lim·tanh(i_a/i_lim) + i_os
+
+v_s is V(F) behind the active path's first pole f_p, and i_lim, the
+multiplier's largest output current, goes as k_a squared.  C_node is C_F
+with R_d, the CCII's Y, the squarers' FO, the buffer's input and the drawn
+wiring of F, with Y's own capacitance added at code 0, where the CCII is
+idle and does not bootstrap it.
+
+The model bench (benches/model.py, [[bench]] model) takes every parameter
+from the blocks at the corner, never from the whole circuit.  The bias
+cell feeds the CCII, both mirror_in, the squarers with mirror_out and the
+buffer as it feeds the core, and the signal chain is broken between blocks
+so that each is read alone.  The table lists where each parameter comes
+from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Block figure
+   * - e(1) to e(7)
+     - k_a = (X over Y)·(ZN over X·mirror_in A·squarer A + ZP over X·mirror_in B·squarer B with mirror_out), at 10 kHz, each code
+   * - C_X
+     - current into the 44.05 um MIM and the extracted X wiring over V(X), 10 kHz
+   * - C_node, c_y0
+     - C_F with R_d, Y's input, FO's output and the buffer's input, 10 kHz, plus the extracted wiring of Y and FO
+   * - g_X
+     - Z currents per volt at X (Y stepped by 40 mV) through the chain, code 7
+   * - g_FO, i_os
+     - FO current at 0.7 V and 0.9 V, and at 0.8 V with the chain balanced, code 7
+   * - i_lim
+     - FO current with one squarer at twice IB and the other at 1 nA, code 7
+   * - f_p
+     - summed lag of the four blocks at 200 kHz, code 7
+
+The bench then runs the model and the active capacitor (extracted core,
+bias and buffer from their schematics), each at the eight codes, and
+prints the largest difference in C_EQ at 10 kHz as ceq_err_pct.
+
+The model's parameters and its agreement at each corner are given below,
+from ``signoff sim signoff/llacap.toml model --corner tt,slow,fast`` at
+commit b1e1502 (the blocks as schematics, the active capacitor with the
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - k_a at code 7
+     - 35.99
+     - 32.02
+     - 39.98
+   * - C_X
+     - 4.008 pF
+     - 4.476 pF
+     - 3.564 pF
+   * - C_node (c_y0 at code 0)
+     - 39.25 pF (1.37 pF)
+     - 43.86 pF (1.72 pF)
+     - 34.87 pF (0.51 pF)
+   * - g_X, g_FO
+     - 0.10 nS, 11.9 nS
+     - 0.10 nS, 19.6 nS
+     - 0.19 nS, 23.4 nS
+   * - i_os, i_lim at code 7
+     - 0.82 nA, 8.48 uA
+     - 0.12 nA, 6.15 uA
+     - 8.57 nA, 6.92 uA
+   * - lag at 200 kHz, f_p
+     - 9.18°, 1.24 MHz
+     - 9.87°, 1.15 MHz
+     - 8.98°, 1.27 MHz
+   * - largest C_EQ difference (code)
+     - 0.82 % (7)
+     - 0.52 % (7)
+     - 1.13 % (7)

@@ -111,7 +111,7 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 | ngspice | every bench |
 | xschem | leaf-cell schematics to SPICE |
 | Magic, netgen, KLayout | the core's layout from layout/core.tcl, its extraction, LVS and DRC (through `signoff`), and the layout's PNG |
-| OpenVAF | the Verilog-A model (not written yet) |
+| OpenVAF | the Verilog-A model (model/llacap.va) for ngspice |
 | Python 3 with numpy, scipy, pytest | measurements (package llacap_measure) and their tests |
 | `signoff` | the project's sign-off command; its last line decides, and only SIGNOFF PASS is signed off |
 
