@@ -11,7 +11,7 @@ llacap architecture, second cut
 
 The first cut met the main function at typical and missed the offset, the
 node margin, the admittance phase and the code-0 capacitance (figures in
-design_review.rst).  The measured cause is the input chain: near-minimum
+the design review).  The measured cause is the input chain: near-minimum
 devices between the X capacitor and the squarers, whose DC errors reach OUT
 multiplied by k_a·R = 3.75 MOhm at code 7, and a 1.6 MHz low-pass at Y that
 kept the node loop stable at the cost of phase.  The second cut keeps the
@@ -22,8 +22,8 @@ Code 0 is made passive.  C_F = 40 pF (less the parasitic capacitance at F)
 is the whole of C_EQ at code 0, so the bias has no fixed leg (f = 0) and
 IB = code·Iu.  This departs from the specification's two-unit fixed leg: the
 two units are drawn as a MIM capacitor.  It brings the node loop gain at
-code 7 from 5 to 3.5, which the node margin needs (design review, T1), and
-it takes the code-0 capacitance out of the reach of bias mismatch (T2).
+code 7 from 5 to 3.5, which the node margin needs (design review, R3), and
+it takes the code-0 capacitance out of the reach of bias mismatch (S3).
 
 The CCII's standing current follows the code.  The X output device carries
 I_s = IB/n, and the Z outputs deliver their standing current straight into
@@ -63,7 +63,7 @@ IB/15 rather than IB/60.  The table gives each quantity at tt.
      - 12 uA from IREF
      - IB/IA = 1.17 at code 7, 1.45 at the cold crossing (S1: at most 1.5)
    * - C_F and R_d
-     - 40 pF in series with R_d ≈ 400 Ohm res_high_po
+     - 40 pF in series with R_d ≈ 300 Ohm res_high_po (303 Ohm at tt)
      - node loop gain M = 3.5 at code 7, zero on the CCII's second pole
    * - C_X
      - 44.05 um MIM plus the drawn X net, 4.0 pF
@@ -204,13 +204,13 @@ PTAT part rises with temperature, where the squarers' gain falls: a
 0.59/3 um nfet at 0.2 V to 0.6 V of overdrive gives the squarer 7 % more
 gain at -40 C and 10.5 % less at 105 C than at 27 C (squarer bench), a
 drift of the device's law that no size meeting the 150 mV overdrive row
-removes (doc/failures.rst, 8.2).  An earlier cut took the whole correction
+removes (design failures, 8.2).  An earlier cut took the whole correction
 from the resistor (Iu = V_GS/R_u - I_fix, three times its tilt); it held
 the main corners and broke the crossings (failures 8.6).
 
 Figures below: ``signoff sim signoff/llacap.toml bias`` and ``ceq``, ``lpf``
 at commit 94150e8, extracted core with bias and buffer as schematics, no
-mismatch; the crossings are in doc/crossings.rst.
+mismatch; the crossings are in the crossing record.
 
 .. list-table::
    :header-rows: 1

@@ -17,16 +17,16 @@ Four sets of findings are kept here:
   each was checked with the shortest simulation that shows it.
 * F1 to F6: the review of the first cut (commit 3d110f9) that opened the
   second cut.
-* S1 to S5: the second round, a reading of the revised plan (section 9 of
-  the architecture) by a reviewer who had no part in the revision, against
+* S1 to S5: the second round, a reading of the revised plan (the
+  architecture plan, section 9) by a reviewer who had no part in the revision, against
   the specification, the locked rows, the first round and the first cut's
   netlists and notes; it simulated nothing.  The second cut stays within
   section 9 as revised (code 0 passive with C_F = 40 pF, one of the two
   ways of 9.3; the tilt from the resistor, 9.4), so no further reading was
-  made.  Two departures in detail: the tilt is three times the resistor's
-  own (section 5 of doc/architecture.rst), and the CCII's closed-loop
-  poles sit at 1.7 MHz and 38 MHz rather than 3.5 MHz and 10 MHz (S2).
-  The unit current's PTAT part (section 5 there) adds a dependence on
+  made.  Two departures in detail: the tilt comes from the unit current's
+  flat and PTAT parts (the second-cut architecture, section 5), and the
+  CCII's closed-loop poles sit at 1.7 MHz and 38 MHz rather than 3.5 MHz
+  and 10 MHz (S2).  The PTAT part adds a dependence on
   temperature to the resistor's; it answers a drift of the squarers' law
   that the plan did not foresee, and it is checked by the crossing runs.
 
@@ -60,7 +60,7 @@ or run that covers it, and its status.
        mirror_in takes its own bias from the bias cell.
      - Rows z_standing_p, z_standing_n (ccii bench); ka_low, ka_high (codes
        bench).
-     - Z outputs met (0.09 nA and 0.17 nA, fast; ccii bench).  ka_high met (-0.31 %, slow); ka_low open: -8.7 % at slow, code 1 (doc/attempts/ka_low.rst).
+     - Z outputs met (0.09 nA and 0.17 nA, fast; ccii bench).  ka_high met (-0.31 %, slow); ka_low open: -8.7 % at slow, code 1 (the ka_low attempt record).
    * - R2
      - The stacked thesis squarer keeps about 20 mV of overdrive at ss,
        -40 C, 1.62 V, and body effect halves its gain.
@@ -74,8 +74,8 @@ or run that covers it, and its status.
        parasitics at F it oscillates, and benches that drive F from 100 Ohm
        hide it.
      - critical
-     - A passive C_F at F (10 pF in the plan, 30 pF now; counted in C_EQ,
-       fixed leg 0.5 units); Y and FO separate core ports.
+     - A passive C_F at F (10 pF in the plan, 40 pF now; counted in C_EQ,
+       code 0 passive); Y and FO separate core ports.
      - Locked row node_pm (node bench); row node_ripple (filter bench).
      - Met: node_pm 48.6 degrees at fast on the extracted core (70.3 tt, 82.7 slow), ripple 0.054 mV at slow.  C_F = 40 pF, the Y low-pass removed, the CCII's gate diode 2/1 um (failures 8.3).
    * - R4
@@ -102,7 +102,7 @@ or run that covers it, and its status.
      - high
      - Allocation redone against 45 mV at typical (RSS 39 mV).
      - Locked row offset_sigma, 30 samples at every corner.
-     - Open, listed: 65.4 mV sigma at tt, 63.1 mV at slow, 55.0 mV at fast (30 samples each, CI run at 2c4daec); 47.7 mV at slow on another draw of the same chain (doc/attempts/offset_sigma.rst).
+     - Open, listed: 65.4 mV sigma at tt, 63.1 mV at slow, 55.0 mV at fast (30 samples each, CI run at 2c4daec); 47.7 mV at slow on another draw of the same chain (the offset_sigma attempt record).
    * - R7
      - A plain 1:60 mirror at 50 nA to 280 nA has its pole under 1 MHz.
      - high
@@ -133,7 +133,7 @@ or run that covers it, and its status.
      - high
      - The row of the project's own was added; code 0 made passive (C_F = 40 pF, S3), so no Z error reaches it through mirror_in at its design bias.
      - Row ceq_code0_mismatch (ceqmm bench, 30 samples at every corner).
-     - Open, listed: code 0 is passive; 44.50 pF to 44.51 pF at slow, 35.02 pF to 35.93 pF at fast, one of 60 samples under 35.2 pF (doc/attempts/ceq_code0_mismatch.rst).
+     - Open, listed: code 0 is passive; 44.50 pF to 44.51 pF at slow, 35.02 pF to 35.93 pF at fast, one of 60 samples under 35.2 pF (the ceq_code0_mismatch attempt record).
    * - F1
      - signoff/pending gave phase_code7 as 7.3 degrees at tt; the run at
        3d110f9 printed 8.4 degrees at tt and 7.3 degrees at fast.
@@ -197,7 +197,7 @@ or run that covers it, and its status.
        loop and costs the admittance phase.
      - Locked rows node_pm, ccii_pm, phase_code7.
      - node_pm met (48.6 degrees, fast), ccii_pm met (82.2 degrees, slow);
-       phase_code7 open: 8.2 degrees at slow (doc/attempts/phase_code7.rst).
+       phase_code7 open: 8.2 degrees at slow (the phase_code7 attempt record).
    * - S3
      - e_cm of 2.4 nA or more against IB/n = 17 nA at code 0 gives sigma(k_a)
        near 14 %; 30 slow samples pass about 5 % of the time.
@@ -219,10 +219,10 @@ or run that covers it, and its status.
        (failures 8.2, 8.6).  ib_ratio restated against code 7; the tilt
        has rows at slow and fast.
      - Rows ceq_code0, ceq_code7, f3db_code6, ka_tilt_slow, ka_tilt_fast,
-       ib_ratio; the crossing runs (doc/crossings.rst).
+       ib_ratio; the crossing runs (the crossing record).
      - Met: tilt -16.5 % at slow, +21.0 % at fast (bias bench); ceq_code7
        175.4 pF at fast; f3db_code6 11.42 kHz at fast; ib_ratio 0.02 %.
-       At the crossings (doc/crossings.rst) k_a moves +5.1 % with res and
+       At the crossings (the crossing record) k_a moves +5.1 % with res and
        cap low and -3.0 % with them high, C_EQ at code 7 stays within
        172.6 pF to 190.2 pF, f3db_code6 within 8.19 kHz to 12.31 kHz and
        the step's time constant within 14.6 us to 21.8 us.

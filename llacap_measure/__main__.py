@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 """Usage: python3 -m llacap_measure BENCH [FOLDER]
        python3 -m llacap_measure table CONFIG VALUES_CSV
+       python3 -m llacap_measure datasheet CONFIG VALUES_CSV --run TEXT
 
 Reads the wrdata files that bench BENCH wrote in FOLDER (default $SIGNOFF_DIR) and
 prints its figures as 'name = value'; or prints the worst corner of every row of a
-sign-off run as a Markdown table.  Exits 1 with a message on any problem.
+sign-off run as a Markdown table; or prints the datasheet's RST table of rows, titled
+with TEXT, which names the run.  Exits 1 with a message on any problem.
 """
 
 import os
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import signals, table
+from . import datasheet, signals, table
 from .wrdata import MeasureError, read_wrdata
 
 TWO_PI = 2 * np.pi
@@ -141,6 +143,13 @@ def main(argv):
             print(table.markdown(argv[1], argv[2]), end="")
         except (MeasureError, OSError, KeyError) as error:
             print(f"llacap_measure table: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) == 5 and argv[0] == "datasheet" and argv[3] == "--run":
+        try:
+            print(datasheet.rst(argv[1], argv[2], argv[4]), end="")
+        except (MeasureError, OSError, KeyError, ValueError) as error:
+            print(f"llacap_measure datasheet: {error}", file=sys.stderr)
             return 1
         return 0
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:

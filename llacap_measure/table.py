@@ -4,6 +4,7 @@
 """Turn a sign-off run's spec/values.csv into a Markdown table of worst cases."""
 
 import csv
+import math
 import tomllib
 from pathlib import Path
 
@@ -31,12 +32,18 @@ def read_values(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file (has signoff run?)")
     values = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise MeasureError(f"{path}: unreadable record {record}") from None
+    try:
+        with path.open(newline="") as handle:
+            for record in csv.DictReader(handle):
+                try:
+                    value = float(record["value"])
+                    values.setdefault(record["row"], {})[record["where"]] = value
+                except (KeyError, TypeError, ValueError):
+                    raise MeasureError(f"{path}: unreadable record {record}") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{path}: {record['row']} at {record['where']} is not finite")
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise MeasureError(f"{path}: not a values file ({error})") from None
     if not values:
         raise MeasureError(f"{path}: holds no values")
     return values
