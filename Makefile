@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := ccii mirror_in mirror_out squarer bias opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES  := ceq phase codes node thd lpf filter offset noise opamp ccii squarer bias ceqmm model
-PACKAGES := numpy scipy pytest
+PACKAGES := numpy scipy pytest matplotlib
 
 .PHONY: all deps netlists decks model test pytest signoff results clean
 
@@ -23,6 +23,7 @@ all: deps netlists decks model build/layout/core.gds
 # missed row still prints the bench's figures and a 'row ..., missed' line, so
 # only a run without them stops the job.
 build/typical/%.txt: netlists decks model
+	@mkdir -p build/typical
 	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.log 2>&1 || \
 	  { grep -q '^$* tt: ' $@.log && grep -q '^row .*, missed' $@.log && \
 	    ! grep -q '^SIGNOFF \(ERROR\|FAIL\)' $@.log; } || { cat $@.log; exit 1; }
@@ -98,3 +99,7 @@ build/layout/core.gds: layout/core.tcl build/lvs/core.spice
 
 doc/core_layout.png: build/layout/core.gds layout/core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/core_png.py
+
+# ---- Datasheet and long records, outside CI -------------------------------------
+include datasheet.mk
+include records.mk

@@ -10,7 +10,8 @@
 //   v_s     = V(F) through the active path's first pole f_p
 //   i_a     = k_a·(a_x·C_X·dv_s/dt + g_x·(v_s - v_q))
 //   I(F)    = C_F·dV/dt + g_fo·(V - v_q) + i_lim·tanh(i_a/i_lim) + i_os
-// i_lim, the multiplier's largest output current, goes as IB² and so as k_a².
+// i_lim, the multiplier's largest output current, goes as IB² and so as k_a²,
+// held at its code-1 value below code 1.
 // Continuous-time constructs only: no cross, timer, transition or absdelay.
 
 `include "constants.vams"
@@ -66,7 +67,9 @@ module llacap_cap(f, vss, code0, code1, code2);
        + e7*hat(code - 7);
     ka   = k*(1 + e);
     ka7  = 5*(f_fix + 7)*(1 + e7);
-    ilim = i_lim7*pow(ka/ka7, 2) + 1e-12;
+    // Held at its code-1 value below code 1: a limit that falls to zero
+    // during a code edge stalls the integration there
+    ilim = i_lim7*max(pow(ka/ka7, 2), 1.0/49);
 
     cnode = c_f + c_y0*hat(code);
 
