@@ -176,9 +176,8 @@ mismatch sample.  Worst is the figure nearest its limits, or farthest past
 them, over the corners and samples.  Margin is its distance to the nearest
 limit, negative where the limit is missed, and is also given in percent of
 that limit except for rows in percent.  Source says whether a figure comes
-from the extracted core, the schematics or the model.  The row
-model_agrees was not measured in that run, which came before the model's
-bench.  Every row marked no stands in section 8.
+from the extracted core, the schematics or the model.  Every row marked no
+stands in section 8.
 
 .. include:: datasheet_rows.rst
 
@@ -193,8 +192,8 @@ Each curve below comes from a transistor run at tt with the extracted core.
 .. figure:: curve_ceq.png
 
    Run: ``make curves`` (``signoff sim signoff/llacap.toml codes phase lpf
-   filter --corner tt --samples 0``) on commit 5ec3d8d with this revision's
-   lpf bench, tt, extracted core with bias and buffer as schematics.
+   filter --corner tt --samples 0``) on commit 5ec3d8d with the lpf bench of
+   commit c9bd53f, tt, extracted core with bias and buffer as schematics.
 
    C_EQ at 10 kHz from the codes bench (AC) rises from 40.60 pF at code 0 to
    181.99 pF at code 7 in steps of 18.0 pF to 21.1 pF.  The dashed line is
@@ -248,14 +247,40 @@ Each curve below comes from a transistor run at tt with the extracted core.
    core's cells and netlist have not changed since.
 
    The drawn core is 150 um by 550 um.  Its configuration gave SIGNOFF PASS
-   in the CI run at commit 2c4daec with zero DRC errors, an LVS match and
+   in the CI run at commit 622cab1 with zero DRC errors, an LVS match and
    ceq_code7 on the extracted core at every corner (the README, section 2).
 
 5.6 Model figures
 -----------------
 
-The model's figures are in doc/records/, produced by the ``make record-*``
-targets.
+The Verilog-A model (the second-cut architecture, section 7) takes its
+parameters from the block benches at each corner and agrees with the
+active capacitor on the extracted core within 0.82 % at tt, 0.52 % at slow
+and 1.13 % at fast, the largest difference at code 7 in each case (row
+model_agrees, CI run at commit 622cab1).  The long records run on the model
+at commit 622cab1 (``make record-settling``, ``record-codesteps`` and
+``record-ceq``) and on transistors at commit 6116644, whose circuit is the
+same (``make record-offset200``).  Their headline figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Record
+     - Figure
+   * - Offset-cancellation loop, forward gain 10, steps of 1 mV to 50 mV
+     - settles to 0.1 % in 2.7 us to 4.2 us at code 0, 12.4 us to 16.0 us
+       at code 6 and 14.2 us to 17.9 us at code 7 (tt, slow, fast); the
+       current limit is not reached (largest ratio 0.85 of it)
+   * - Code steps 0 to 7 and back, 10 ns edges
+     - F moves by 4.7 uV to 11.4 uV a step with no overshoot, settling in
+       14.6 us to 80.8 us; the model carries no charge injection at the
+       edges, so the circuit's own glitch is not in this record
+   * - C_EQ at 10 kHz, codes 0 to 7
+     - 40.62 pF to 183.5 pF at tt, 45.58 pF to 187.2 pF at slow,
+       35.38 pF to 177.3 pF at fast
+   * - Offset at code 7, 200 mismatch samples at tt (transistors)
+     - sigma 62.9 mV, mean 4.1 mV, from -168.7 mV to 161.9 mV
 
 6. Crossings and bad inputs
 ===========================
@@ -366,9 +391,9 @@ review, R5 and F4, and the design failures, 8.1).
 8. What was not done
 ====================
 
-The items below stand on the pending list.  The CI run at commit 2c4daec
-ended SIGNOFF OPEN with phase_code7, offset_sigma, ka_low,
-ceq_code0_mismatch and model_agrees unmet, the last not measured then.  Each row's figures are those of section 4, and its
+The items below stand on the pending list.  The CI run at commit 622cab1
+ended SIGNOFF OPEN with phase_code7, offset_sigma, ka_low and
+ceq_code0_mismatch unmet.  Each row's figures are those of section 4, and its
 recorded attempts are in the documents named.
 
 .. list-table::
@@ -387,8 +412,8 @@ recorded attempts are in the documents named.
      - 65.4 mV at tt, 63.1 mV at slow, 55.0 mV at fast, sigma of 30
        samples, against 60 mV
      - The squarers' and mirror_out's units carry the offset, and the row
-       sits at its limit, where a 30-sample sigma moves by about 13 %.
-       Four attempts, "offset_sigma: recorded attempts", 1 to 4.
+       sits at its limit, where a 30-sample sigma moves by about 13 %;
+       200 samples at tt give 62.9 mV (section 5.6).  Four attempts, "offset_sigma: recorded attempts", 1 to 4.
    * - ka_low (project's own)
      - -8.75 % at slow, -4.63 % at tt, -5.39 % at fast, against -0.3 %
      - k_a falls at code 1, where the CCII's output device carries 33 nA
@@ -405,10 +430,6 @@ recorded attempts are in the documents named.
    * - admittance phase at the crossings
      - 7.31° to 9.33°, against 5°
      - As phase_code7 (the crossing runs).
-   * - long records
-     - none
-     - The model's long records (millisecond settling, code steps and a
-       200-sample offset run) are not run yet (section 5.6).
    * - noise_out (stretch)
      - 0.82 mVrms to 0.93 mVrms, against 300 uVrms
      - It gates nothing and has not been worked.

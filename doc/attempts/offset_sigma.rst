@@ -46,3 +46,8 @@ Figures are from ``signoff sim signoff/llacap.toml offset --samples 30``.
    The whole CI run at commit 2c4daec (same circuit as 94150e8, ``bash
    .ci/run``, extracted core) adds tt: 65.4 mV at tt, 63.1 mV at slow,
    55.0 mV at fast, 30 samples each.
+
+   The offset record of 200 mismatch samples at tt (``make
+   record-offset200``, transistors, extracted core, commit 6116644 with the
+   same circuit) gives 62.9 mV of sigma, so the chain's true sigma sits
+   above the limit at tt, not at it.

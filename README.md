@@ -37,17 +37,21 @@ by 550 um):
 ## 2. Results
 
 Figures of the whole CI run (`bash .ci/run` on a fresh clone with an empty
-HOME, commit 2c4daec, 8 cores, 500 s): `signoff run` on signoff/llacap.toml
+HOME, commit 622cab1, 8 cores, 802 s): `signoff run` on signoff/llacap.toml
 at tt, slow and fast, with the core extracted from layout/core.tcl and the
 bias cell and buffer simulated from their schematics (the Source column says
-which). Worst is the figure at the corner (or mismatch sample) nearest to
-its limit, or farthest past it. The verdict is SIGNOFF OPEN: phase_code7, offset_sigma, ka_low,
-ceq_code0_mismatch and model_agrees are not met and stand on
+which). model_agrees compares the Verilog-A model, fitted to the block
+benches at each corner, with the active capacitor on the extracted core.
+Worst is the figure at the corner (or mismatch sample) nearest to its
+limit, or farthest past it. The verdict is SIGNOFF OPEN: phase_code7,
+offset_sigma, ka_low and ceq_code0_mismatch are not met and stand on
 signoff/pending with their figures and recorded attempts; noise_out is a
 stretch row and gates nothing. The main function at typical (main_typ) is
-met: 18.21 us against 15.84 to 20.16 us. signoff/llacap_core.toml gives
+met: 18.21 us against 15.84 to 20.16 us. Both planted circuit faults
+(swapped_legs, ptat_copy) are caught. signoff/llacap_core.toml gives
 SIGNOFF PASS in the same run: DRC and LVS of the drawn core, its extraction
-(82086 um²) and ceq_code7 on the extracted core at every corner.
+(82086 um²), ceq_code7 on the extracted core at every corner and the
+planted layout fault.
 
 | Row | Limit | Unit | Worst | Where | Met | Source |
 |---|---|---|---|---|---|---|
@@ -67,7 +71,7 @@ SIGNOFF PASS in the same run: DRC and LVS of the drawn core, its extraction
 | startup | ≥ -60, ≤ 60 | mV | -1.412 | fast | yes | extracted core |
 | ccii_pm | ≥ 55 | deg | 82.16 | slow | yes | schematic |
 | node_pm | ≥ 45 | deg | 48.59 | fast | yes | extracted core |
-| model_agrees | ≤ 5 | % | not measured | | no | no bench |
+| model_agrees | ≤ 5 | % | 1.133 | fast | yes | model, against extracted core |
 | ka_low | ≥ -0.3 | % | -8.746 | slow | no | extracted core |
 | ka_high | ≤ 0.8 | % | -0.3086 | slow | yes | extracted core |
 | z_standing_p | ≥ -4.4, ≤ 4.4 | nA | 0.09042 | fast | yes | schematic |
