@@ -85,12 +85,7 @@ def plot(results, path, label):
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=6, ncol=4, loc="upper left")
     top.set_title(label, fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(True, which="both", linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    common.save_png(figure, path)
-    plt.close(figure)
+    common.save_png(figure, (top, bottom), path)
 
 
 def main(argv):
@@ -132,16 +127,11 @@ def main(argv):
     text += common.section(len(common.CORNERS) + 2, "Figure")
     text += common.paragraph(f"The whole sweep is in {png.name} beside this file (tt solid, slow dashed,",
                              "fast dotted), from the same run.")
-    Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[0]).write_text("\n".join(text))
+    common.write_record(argv[0], text)
     plot(results, png, f"make record-ceq, commit {revision}\nVerilog-A model; "
                        "tt solid, slow dashed, fast dotted")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except RecordError as error:
-        print(f"record-ceq: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.main_of(main, "record-ceq")

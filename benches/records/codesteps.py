@@ -114,11 +114,7 @@ def plot(results, path, label):
     axis.set_ylabel("V(F) less its level before the first step (uV)")
     axis.set_title(label, fontsize=7, pad=12)
     axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    common.save_png(figure, path)
-    plt.close(figure)
+    common.save_png(figure, (axis,), path)
 
 
 def main(argv):
@@ -182,16 +178,11 @@ def main(argv):
     text += common.section(len(common.CORNERS) + 2, "Figure")
     text += common.paragraph(f"F against time at the three corners is in {png.name} beside this file,",
                              "from the same run.")
-    Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[0]).write_text("\n".join(text))
+    common.write_record(argv[0], text)
     plot(results, png, f"make record-codesteps, commit {revision}\nVerilog-A model at tt, "
                        f"slow and fast; F from {LEVEL:g} V through res_high_po")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except RecordError as error:
-        print(f"record-codesteps: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.main_of(main, "record-codesteps")

@@ -176,15 +176,36 @@ def list_table(header, rows, widths=None):
     return lines
 
 
-def save_png(figure, path):
-    """A figure as a 64-colour PNG, to keep it small."""
+def save_png(figure, axes, path):
+    """Gridded axes, written as a 64-colour PNG to keep it small."""
     from io import BytesIO
+    import matplotlib.pyplot as plt
     from PIL import Image
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
     buffer = BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
     buffer.seek(0)
     image = Image.open(buffer).convert("RGB").quantize(colors=64)
     image.save(path, optimize=True)
+
+
+def write_record(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text))
+
+
+def main_of(main, target):
+    """Exit status of a record's main; a RecordError is one line and 1."""
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except RecordError as error:
+        print(f"{target}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def paragraph(*sentences):

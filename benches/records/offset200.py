@@ -104,14 +104,9 @@ def main(argv):
         f"The 200-sample sigma {verdict} the row's {LIMIT_MV:g} mV at tt.  The seeds are fixed, so",
         "samples 1 to 30 are those of a 30-sample run at tt.  The row itself judges 30",
         "samples at each of tt, slow and fast, which this record does not replace.")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("\n".join(text))
+    common.write_record(output, text)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except RecordError as error:
-        print(f"record-offset200: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.main_of(main, "record-offset200")

@@ -120,11 +120,7 @@ def plot(results, path, label):
     axis.set_ylim(1e-5, 20)
     axis.set_title(label, fontsize=7)
     axis.legend(fontsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    common.save_png(figure, path)
-    plt.close(figure)
+    common.save_png(figure, (axis,), path)
 
 
 def main(argv):
@@ -216,16 +212,11 @@ def main(argv):
         f"OUT's distance from its final value at tt, codes {', '.join(map(str, CODES))},",
         f"{OFFSETS[0]*1e3:g} mV and {OFFSETS[-1]*1e3:g} mV, is in {png.name} beside this file, from the",
         "same run; grey lines mark 1 % and 0.1 %.")
-    Path(argv[0]).parent.mkdir(parents=True, exist_ok=True)
-    Path(argv[0]).write_text("\n".join(text))
+    common.write_record(argv[0], text)
     plot(results, png, f"make record-settling, commit {revision}\nVerilog-A model at tt; "
                        f"forward gain A = {GAIN:g}; solid {OFFSETS[0]*1e3:g} mV, dashed {OFFSETS[-1]*1e3:g} mV")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except RecordError as error:
-        print(f"record-settling: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.main_of(main, "record-settling")
