@@ -258,7 +258,7 @@ parameters from the block benches at each corner and agrees with the
 active capacitor on the extracted core within 0.82 % at tt, 0.52 % at slow
 and 1.13 % at fast, the largest difference at code 7 in each case (row
 model_agrees, CI run at commit 622cab1).  The long records run on the model
-at commit 622cab1 (``make record-settling``, ``record-codesteps`` and
+at commit 3c8d3cc (``make record-settling``, ``record-codesteps`` and
 ``record-ceq``) and on transistors at commit 6116644, whose circuit is the
 same (``make record-offset200``).  Their headline figures are given below.
 
