@@ -5,6 +5,18 @@
 from .wrdata import MeasureError
 
 
+def margin(value, minimum=None, maximum=None):
+    """(distance to the nearest limit, that limit); negative past the limit."""
+    distances = []
+    if minimum is not None:
+        distances.append((value - minimum, minimum))
+    if maximum is not None:
+        distances.append((maximum - value, maximum))
+    if not distances:
+        raise MeasureError("a row needs a minimum or a maximum to have a margin")
+    return min(distances, key=lambda item: item[0])
+
+
 def worst(values, minimum=None, maximum=None):
     """Return (corner, value) of the corner nearest to failing its limits.
 
@@ -17,13 +29,4 @@ def worst(values, minimum=None, maximum=None):
     if minimum is None and maximum is None:
         raise MeasureError("a row needs a minimum or a maximum to have a worst corner")
 
-    def margin(item):
-        value = item[1]
-        margins = []
-        if minimum is not None:
-            margins.append(value - minimum)
-        if maximum is not None:
-            margins.append(maximum - value)
-        return min(margins)
-
-    return min(values.items(), key=margin)
+    return min(values.items(), key=lambda item: margin(item[1], minimum, maximum)[0])

@@ -4,7 +4,7 @@
 """Turn a sign-off run's spec/values.csv into the datasheet's RST list-table: each row
 with its limit, typical figure, worst corner, margin, source and verdict."""
 
-from .corners import worst
+from .corners import margin, worst
 from .table import limit_text, read_rows, read_sources, read_values
 from .wrdata import MeasureError
 
@@ -29,18 +29,6 @@ def typical(measured, row):
     return value, f"worst of {len(found)} samples"
 
 
-def margin(value, row):
-    """(distance to the nearest limit, that limit); negative when the limit is missed."""
-    distances = []
-    if "min" in row:
-        distances.append((value - row["min"], row["min"]))
-    if "max" in row:
-        distances.append((row["max"] - value, row["max"]))
-    if not distances:
-        raise MeasureError(f"row {row['name']} has no limit")
-    return min(distances, key=lambda item: item[0])
-
-
 def number(value):
     return f"{value:.4g}"
 
@@ -54,7 +42,7 @@ def cells(name, row, measured, source):
     value, note = typical(measured, row)
     typical_text = "not run at tt" if value is None else number(value) + (f" ({note})" if note else "")
     where, worst_value = worst(measured, row.get("min"), row.get("max"))
-    distance, limit = margin(worst_value, row)
+    distance, limit = margin(worst_value, row.get("min"), row.get("max"))
 
     # A row in % has its margin in points already, and a zero limit has no scale.
     percent = number(100 * distance / abs(limit)) if limit != 0 and unit != "%" else ""
