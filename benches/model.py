@@ -87,11 +87,10 @@ def echo(name, expr):
 
 
 # ---- Step 1: blocks --------------------------------------------------------------
-def wire_capacitance(netlist, nets, inside=()):
+def wire_capacitance(netlist, nets):
     """Capacitors of the extracted core that touch nets; those between two of
-    the nets (or of inside) are inside the node and left out."""
+    the nets are inside the node and left out."""
     nets = {n.lower() for n in nets}
-    inside = nets | {n.lower() for n in inside}
     total = 0.0
     in_core = False
     for line in Path(netlist).read_text().splitlines():
@@ -104,9 +103,18 @@ def wire_capacitance(netlist, nets, inside=()):
             in_core = False
         elif in_core and words[0][0] in "cC" and len(words) >= 4:
             a, b = words[1].lower(), words[2].lower()
-            if (a in nets or b in nets) and not (a in inside and b in inside):
+            if (a in nets) != (b in nets):
                 total += float(words[3])
     return total
+
+
+def balanced(bias, c):
+    """Code c with mirror_in at the CCII's Z currents and the squarers fed at
+    mirror_in's outputs, kept as $iba and $ibb."""
+    params = {"code": c, "iz_a": bias[f"zn_{c}"], "iz_b": bias[f"zp_{c}"], "vz": bias[f"vin_{c}"]}
+    lines = [f"alterparam {k} = {v:.6g}" for k, v in params.items()]
+    lines += ["reset", "op"] + keep("iba", "i(vouta)") + keep("ibb", "i(voutb)")
+    return lines + ["alter iina dc = $iba", "alter iinb dc = $ibb"]
 
 
 def blocks(env, folder):
@@ -140,11 +148,7 @@ def blocks(env, folder):
     lines = head("model bench, pass 2: blocks at 10 kHz and 200 kHz", env) + circuit
     lines += [".control", "set num_threads=1", f"alterparam cw_x = {cw_x:.6g}"]
     for c in CODES[1:]:
-        params = {"code": c, "iz_a": bias[f"zn_{c}"], "iz_b": bias[f"zp_{c}"], "vz": bias[f"vin_{c}"]}
-        lines += [f"alterparam {k} = {v:.6g}" for k, v in params.items()]
-        lines += ["reset", "op"] + keep("iba", "i(vouta)") + keep("ibb", "i(voutb)")
-        lines += [f'echo "iba_{c} = $iba"', f'echo "ibb_{c} = $ibb"',
-                  "alter iina dc = $iba", "alter iinb dc = $ibb", "op"]
+        lines += balanced(bias, c) + [f'echo "iba_{c} = $iba"', f'echo "ibb_{c} = $ibb"', "op"]
         lines += echo(f"fo_{c}", "-i(vfo)")
         # run a: Y, both mirror_in inputs and squarer A driven (lin 3: 10 kHz,
         # 105 kHz and 200 kHz; ngspice's lin 2 gives one point)
@@ -169,11 +173,7 @@ def blocks(env, folder):
 
     # Code 7 at DC: X conductance, FO conductance, the largest FO current.  A
     # figure kept across analyses is a variable: a vector lives in its plot.
-    c = 7
-    params = {"code": c, "iz_a": bias[f"zn_{c}"], "iz_b": bias[f"zp_{c}"], "vz": bias[f"vin_{c}"]}
-    lines += [f"alterparam {k} = {v:.6g}" for k, v in params.items()]
-    lines += ["reset", "op"] + keep("iba", "i(vouta)") + keep("ibb", "i(voutb)")
-    lines += ["alter iina dc = $iba", "alter iinb dc = $ibb", "alter vy dc = 0.78", "op"]
+    lines += balanced(bias, 7) + ["alter vy dc = 0.78", "op"]
     lines += keep("zn0", "-i(vzn)") + keep("zp0", "-i(vzp)") + keep("x0", "v(c_x)")
     lines += ["alter vy dc = 0.82", "op"]
     lines += echo("dzn_dv", "(-i(vzn) - $zn0)/(v(c_x) - $x0)")
