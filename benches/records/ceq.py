@@ -98,10 +98,7 @@ def main(argv):
     text = common.rst_head("ceq.py", "make record-ceq", "ceq.rst",
                            "model's C_EQ and phase against code and frequency",
                            "C_EQ and admittance phase against frequency (model)")
-    text += common.paragraph(
-        f"Run of ``make record-ceq`` at commit {revision}, on the Verilog-A model",
-        "(build/model/llacap.osdi) with the parameters that the model bench",
-        f"(``{common.MODEL_COMMAND}``) gives at tt, slow and fast.")
+    text += common.model_run("record-ceq", revision, "tt, slow and fast")
     text += common.section(1, "Bench")
     text += common.paragraph(
         "One model instance per code, its code pins through 1 kOhm to VSS or the",

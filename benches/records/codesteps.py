@@ -127,11 +127,8 @@ def main(argv):
     text = common.rst_head("codesteps.py", "make record-codesteps", "codesteps.rst",
                            "code steps through all eight codes on the model",
                            "Code steps (model)")
-    text += common.paragraph(
-        f"Run of ``make record-codesteps`` at commit {revision}, on the Verilog-A model",
-        "(build/model/llacap.osdi) with the parameters that the model bench",
-        f"(``{common.MODEL_COMMAND}``) gives at each corner, and the kit's res_high_po under",
-        "the same corner's header.")
+    text += common.model_run("record-codesteps", revision,
+                             "each corner, and the kit's res_high_po under the same corner's header")
     text += common.section(1, "Bench")
     text += common.paragraph(
         f"A DC source at {LEVEL:g} V drives F through the kit's res_high_po (w = 0.69 um,",

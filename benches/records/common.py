@@ -214,6 +214,14 @@ def paragraph(*sentences):
     return textwrap.wrap(text, width=80, break_long_words=False, break_on_hyphens=False) + [""]
 
 
+def model_run(target, revision, where):
+    """The opening paragraph of a record made on the model."""
+    return paragraph(
+        f"Run of ``make {target}`` at commit {revision}, on the Verilog-A model",
+        "(build/model/llacap.osdi) with the parameters that the model bench",
+        f"(``{MODEL_COMMAND}``) gives at {where}.")
+
+
 def section(number, title):
     text = f"{number}. {title}"
     return [text, "-" * len(text), ""]

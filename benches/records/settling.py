@@ -158,11 +158,8 @@ def main(argv):
     text = common.rst_head("settling.py", "make record-settling", "settling.rst",
                            "offset-cancellation loop settling on the model",
                            "Offset-cancellation loop settling (model)")
-    text += common.paragraph(
-        f"Run of ``make record-settling`` at commit {revision}, on the Verilog-A model",
-        "(build/model/llacap.osdi) with the parameters that the model bench",
-        f"(``{common.MODEL_COMMAND}``) gives at each corner, and the kit's res_high_po under",
-        "the same corner's header.")
+    text += common.model_run("record-settling", revision,
+                             "each corner, and the kit's res_high_po under the same corner's header")
     text += common.section(1, "Loop")
     text += common.paragraph(
         "The loop is the test bench's, not the IP's.  A behavioural amplifier of",
