@@ -332,3 +332,10 @@ otherwise.  The closing figures are those of the README.
    The block pass asked for 10 kHz and 200 kHz with `ac lin 2` and got
    only the first.  Fix: `ac lin 3` (10 kHz, 105 kHz, 200 kHz), read at
    the first and last point.
+
+9.5 Code steps stalled at the first edge
+   The code-step record did not pass the edge from code 0 to 1 at fast
+   under the trapezoidal rule.  Cause: the model's current limit went as
+   k_a squared to a 1 pA floor, so near code 0 its tanh was at full scale
+   for any slew at F.  Fix: the limit is held at its code-1 value below
+   code 1 (commit 622cab1); the records keep Gear integration.
