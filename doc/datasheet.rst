@@ -136,10 +136,11 @@ The block is specified and simulated over the conditions below.
      - V
 
 The benches drive each code pin through 1 kOhm from VDD or VSS, and no
-switching threshold between the two levels was measured.  The DC levels of
-0.7 V and 0.9 V are those at which the rows dc_gain_07 and dc_gain_09 hold
-the gain from IN to OUT.  The sign-off corners are the specification's,
-listed below.  The resistors and capacitors move with the transistors.
+switching threshold between the two levels was measured.  Every row of
+section 4 is specified with IN at 0.8 V.  The levels 0.7 V and 0.9 V bound the
+rows dc_gain_07 and dc_gain_09 alone, and with IN at 0.7 V thd_code7 fails its
+1 % at slow and fast.  The sign-off corners are the specification's, listed
+below.  The resistors and capacitors move with the transistors.
 
 .. list-table::
    :header-rows: 1
